@@ -1,0 +1,96 @@
+satlo bias wake
+
+.param tpulse=1 wpulse=10n trdy=150n
+
+* supplies
+vdd vdd 0 {vdd}
+vddref vddref 0 {vdd}
+
+* reference current through a pfet mirror
+iideal pbias 0 100u
+xmrefd pbias pbias vddref vddref sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmrefo irefo pbias vddref vddref sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+viref irefo iref 0
+
+* controls through 1 kOhm
+vpd pdin 0 pwl(0 {vdd} 100n {vdd} 100.1n 0 {tpulse} 0 {tpulse+0.1n} {vdd} {tpulse+wpulse} {vdd} {tpulse+wpulse+0.1n} 0)
+rpd pdin pd 1k
+vrdy rdyin 0 pwl(0 0 {trdy} 0 {trdy+0.1n} {vdd})
+rrdy rdyin ready_int 1k
+
+xdut iref pd ready_int vtail vgn vbank bias_ok ib_det ib_cmp vdd 0 satlo_bias
+
+* core tail, drain held at 0.3 V
+xmtail tdrain vtail 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
+vtd tdrain 0 0.3
+
+* other loads
+cvgn vgn 0 1p
+cvbank vbank 0 1p
+xmdet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+.control
+set num_threads=1
+save vdd vtail bias_ok pd vgn vbank xdut.srep i(vdd) i(vtd) i(viref)
+
+* wake from sleep, READY_INT at 150 ns
+* Settling before READY_INT is printed apart, because opening the wake branch kicks VTAIL.
+echo "wake from sleep"
+tran 0.05n 30u 0 5n
+let vh = v(vdd)[0]/2
+let npts = length(time)
+let itail = -i(vtd)
+let itail_fin = itail[npts-1]
+let vtail_fin = v(vtail)[npts-1]
+meas tran t_pd_fall when v(pd)=$&vh fall=1
+meas tran t_ok_rise when v(bias_ok)=$&vh rise=1
+let late_i = (abs(itail - itail_fin) gt 0.02*itail_fin) * time
+let late_v = (abs(v(vtail) - vtail_fin) gt 0.003*vtail_fin) * time
+let i_tail_ma = itail_fin * 1e3
+let t_tail_2pct_ns = (vecmax(late_i) - t_pd_fall) * 1e9
+let t_node_0p3pct_ns = (vecmax(late_v) - t_pd_fall) * 1e9
+let t_bias_ok_ns = (t_ok_rise - t_pd_fall) * 1e9
+let before_ready = time lt 150n
+let t_tail_2pct_wake_ns = (vecmax(late_i * before_ready) - t_pd_fall) * 1e9
+let t_node_0p3pct_wake_ns = (vecmax(late_v * before_ready) - t_pd_fall) * 1e9
+let ok_margin_ns = t_bias_ok_ns - t_node_0p3pct_wake_ns
+set vfin = "$&vtail_fin"
+print i_tail_ma t_tail_2pct_ns t_tail_2pct_wake_ns t_node_0p3pct_ns t_node_0p3pct_wake_ns t_bias_ok_ns ok_margin_ns
+meas tran vgn_v avg v(vgn) from=29u to=30u
+meas tran vrep_v avg v(xdut.srep) from=29u to=30u
+meas tran vbank_v avg v(vbank) from=29u to=30u
+meas tran iawake avg i(vdd) from=29u to=30u
+meas tran irefawake avg i(viref) from=29u to=30u
+meas tran iwake avg i(vdd) from=135n to=145n
+meas tran isleep avg i(vdd) from=60n to=95n
+meas tran irefsleep avg i(viref) from=60n to=95n
+let i_awake_ua = (irefawake - iawake) * 1e6
+let i_wake_ma = (irefawake - iwake) * 1e3
+let i_sleep_ua = (irefsleep - isleep) * 1e6
+print i_awake_ua i_wake_ma i_sleep_ua
+meas tran vtail_wake_v find v(vtail) at=149n
+meas tran vtail_open_v find v(vtail) at=160n
+let open_step_mv = (vtail_open_v - vtail_wake_v) * 1e3
+let wake_error_mv = (vtail_wake_v - vtail_fin) * 1e3
+print open_step_mv wake_error_mv
+
+* PD pulsed high for 10 ns mid-wake, READY_INT late
+echo "PD pulse mid-wake"
+alterparam tpulse = 120n
+alterparam trdy = 300n
+reset
+tran 0.05n 400n 0 1n
+let vh = v(vdd)[0]/2
+let vtail_fin = $vfin
+meas tran t_pd_back when v(pd)=$&vh fall=2
+meas tran ok_in_pulse max v(bias_ok) from=121n to=130n
+meas tran t_ok_again when v(bias_ok)=$&vh rise=1 td=121n
+let late_v2 = (abs(v(vtail) - vtail_fin) gt 0.003*vtail_fin) * time * (time lt 300n)
+let t_node_pulse_ns = (vecmax(late_v2) - t_pd_back) * 1e9
+let t_bias_ok_pulse_ns = (t_ok_again - t_pd_back) * 1e9
+let pulse_margin_ns = t_bias_ok_pulse_ns - t_node_pulse_ns
+let ok_in_pulse_frac = ok_in_pulse / v(vdd)[0]
+print t_node_pulse_ns t_bias_ok_pulse_ns pulse_margin_ns ok_in_pulse_frac
+.endc
+.end

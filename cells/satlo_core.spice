@@ -1,0 +1,66 @@
+* satlo core
+
+* switch one bank unit across the tank
+.subckt satlo_core_unit TANKP TANKN GATE BIAS VSS
+XCP TANKP left sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCN TANKN right sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XSW left GATE right VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XRL left BIAS VSS sky130_fd_pr__res_high_po w=0.69 l=105
+XRR right BIAS VSS sky130_fd_pr__res_high_po w=0.69 l=105
+.ends satlo_core_unit
+
+* drive one bank bit
+.subckt satlo_core_bit B GATE BIAS VBANK VDD VSS
+XN1 bn B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 bn B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2 GATE bn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP2 GATE bn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* source and drain bias runs from VBANK so an off switch never sees VDD
+XN3 BIAS GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP3 BIAS GATE VBANK VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends satlo_core_bit
+
+.subckt satlo_core TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VDD VSS
+
+* cross-couple the pmos pair
+XMP1 TANKP TANKN VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+XMP2 TANKN TANKP VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
+
+* couple the nmos pair through mim, gates biased from VGN
+XMN1 TANKP gaten1 tail VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XMN2 TANKN gaten2 tail VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+XCC1 TANKN gaten1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCC2 TANKP gaten2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XRG1 gaten1 VGN VSS sky130_fd_pr__res_high_po w=1 l=30
+XRG2 gaten2 VGN VSS sky130_fd_pr__res_high_po w=1 l=30
+
+* sink the tail current, 30 mirror units
+XMT tail VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
+
+* couple the varactors, gates to VSS and wells on VTUNE
+XCV1 TANKP varp sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+XCV2 TANKN varn sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
+XMV1 VTUNE varp VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+XMV2 VTUNE varn VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
+XRV1 varp VSS VSS sky130_fd_pr__res_high_po w=1 l=61
+XRV2 varn VSS VSS sky130_fd_pr__res_high_po w=1 l=61
+
+* add the fixed tank cap in both plate orientations
+XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
+XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
+
+* buffer the band code
+XBIT0 B0 gate0 bias0 VBANK VDD VSS satlo_core_bit
+XBIT1 B1 gate1 bias1 VBANK VDD VSS satlo_core_bit
+XBIT2 B2 gate2 bias2 VBANK VDD VSS satlo_core_bit
+
+* build the binary bank from repeated units
+XU0 TANKP TANKN gate0 bias0 VSS satlo_core_unit
+XU1A TANKP TANKN gate1 bias1 VSS satlo_core_unit
+XU1B TANKP TANKN gate1 bias1 VSS satlo_core_unit
+XU2A TANKP TANKN gate2 bias2 VSS satlo_core_unit
+XU2B TANKP TANKN gate2 bias2 VSS satlo_core_unit
+XU2C TANKP TANKN gate2 bias2 VSS satlo_core_unit
+XU2D TANKP TANKN gate2 bias2 VSS satlo_core_unit
+
+.ends satlo_core
