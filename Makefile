@@ -5,12 +5,15 @@ BENCH ?= clock
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all sim signoff test lock clean
+.PHONY: all sim block signoff test lock clean
 
 all: test
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+block:
+	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) -j 2
 
 signoff:
 	@for config in signoff/*.toml; do \

@@ -7,7 +7,9 @@ satlo wake bench
 VPD pds 0 pwl(0 {vdd*pdhigh} 10n {vdd*pdhigh} 10.1n 0)
 
 * seeded tank noise, scaled by VSIGMA from the .noise run below
-VRAND nrand 0 dc 0 trrandom(2 10p 0 1 0)
+* The random steps sit 5 ps off the PD breakpoints, because a step that lands on
+* a PWL corner stalls the time step.
+VRAND nrand 0 dc 0 trrandom(2 10p 5p 1 0)
 VSIGMA nsigma 0 dc 0
 BNOISE xdut.tankp xdut.tankn i = v(nsigma) * v(nrand)
 IAC xdut.tankp xdut.tankn dc 0 ac 1
