@@ -17,8 +17,8 @@ xload_diode MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.5
 xload_out OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * invert the decision
-* Logic and switches use 0.25 um gates, because 0.15 um devices leak about
-* 0.2 uA at ff, 85 C in sleep.
+* Logic and switches use 0.25 um gates, because a 0.15 um pfet leaks about
+* 44 nA per um at ff, 85 C in sleep.
 xdecision_p DECISION_B OUT VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdecision_n DECISION_B OUT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

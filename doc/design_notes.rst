@@ -3,7 +3,11 @@ Design notes
 
 These notes keep the headroom measured before any block was refined, each design
 failure met on the way with its cause and fix, and the rules that parts not built
-yet must follow. Figures name the run that made them.
+yet must follow. The figures in a failure entry come from ``signoff sim`` runs of
+the block benches in ``benches/blocks.toml`` or of the whole-macro benches in
+``signoff/satlo.toml``, on the schematic, at the corner the entry names, before
+and after its fix. The macro's figures as it now stands are those of the run
+named in the README.
 
 Headroom
 --------
@@ -131,7 +135,9 @@ Follower bias below VSS after wake
 
 Detector sleep current
    The 0.15 um logic and clamp devices leaked 0.19 uA at ff, 85 C. They now use
-   L = 0.25 um, and the two blocks leak under 1 nA.
+   L = 0.25 um, and the two blocks leak under 1 nA. The leak is the pfet's: at
+   ff and 85 C a 0.15 um pfet_01v8 leaks about 44 nA per um, while the nfet at
+   0.15 um and either device at 0.25 um leak only pA per um.
 
 PMOS-input comparator
    An NMOS pair would need its inputs near 0.8 V, which puts the follower gates
@@ -155,12 +161,54 @@ Oscillation late at wake
    The first whole-macro wake run started oscillating only about 90 ns after PD
    fell at tt. VTAIL was final at 35 ns, but VGN, fed by 50 uA, had to charge
    the two NMOS gate nodes through about 1 pF each while the tank common mode
-   fell from VDD, so the NMOS pair stayed nearly off. FIX_VGN
+   fell from VDD, so the NMOS pair stayed nearly off. The bias now boosts the VGN
+   replica fivefold, at the same current density, for about the first 30 ns of
+   the wake, and VGN reaches about 1.0 V 20 ns after PD falls. The oscillation
+   still appears only about 60 ns after PD falls at tt and 85 ns at slow, and
+   the cause of the rest of that delay is not yet known.
 
-Bias faults of the first pass
+Bias faults of the first cut
    Opening the wake branch stepped VTAIL by about +50 mV, the wake branch
    settled 6 to 11 mV off the final level at slow and fast, and the IREF switch
-   leaked 0.62 uA into the pin at fast. FIX_BIAS
+   leaked 0.62 uA into the pin at fast. The whole macro's sleep current at fast
+   was 2.085 uA, over the specification's 2 uA. Every PMOS in the bias is now
+   0.25 um or longer, the bias leaks 4.8 nA, and the macro 1.18 uA. The step
+   came from the floating source node under the wake PMOS switch, and a first
+   fix that cut both halves at the rails gave -20 to -60 mV from the skew
+   between them. One driver now cuts the diode's source and pulls the PMOS
+   mirror gate up on the same edge, and the step is about +5 mV at tt.
+
+Wake level off at slow and fast
+   The wake branch settles VTAIL -6 mV off at slow and +9 mV at fast against
+   the 2.4 mV (0.3%) that BIAS_OK assumes, so BIAS_OK can rise before the filter
+   node is within 0.3%. The rest of the error comes from the different drain
+   voltages of the PMOS mirror and its sense device, which at slow needs about
+   1.3 V source to gate. This stays open. READY still waits for the detector,
+   so the error moves the tail current after READY and not READY itself, and
+   the wake rows measure the swing directly.
+
+VGN boost left VGN 200 mV high
+   The first boost diode was switched in its drain, and at VGN near 1.2 V the
+   switch dropped enough to push the diode into triode. The switch sits in the
+   source, and the main replica diode has a switch of the same current density
+   in its source, so the two drops cancel.
+
+Boost end kicked the reference node
+   Ending the VGN boost moved the reference node by +24 mV, and the wake mirror
+   copied that onto VTAIL. The boost now ends at an earlier timer trip, about
+   30 ns after PD falls, so the kick has settled before BIAS_OK.
+
+Filter bypass dropped
+   No kit switch passes the filter node (about 0.84 V) at ss, 1.62 V, -40 C,
+   and a bypass closed at the start of the wake tied the reference node to the
+   filter cap and starved the wake mirror. The plan's bypass across the filter
+   resistor is therefore not built, and every switch in the bias sits at a
+   rail.
+
+Tail current below 3.0 mA
+   The reference diode sits at V_GS (about 0.81 V) while the tail drain sits
+   at 0.2 to 0.45 V, so the 1:30 mirror gives 2.65 to 2.9 mA. The swing is well
+   above its targets, so this is left as it is.
 
 Parts not built yet
 -------------------

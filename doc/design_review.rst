@@ -26,20 +26,20 @@ First review
      - critical
      - Typical union widened to 2.24 to 2.66 GHz, bank step 85 fF, varactor
        span at least 125 fF.
-     - tuning bench at every corner (coverage_low, coverage_high). RESULT_1
+     - tuning bench at every corner (coverage_low, coverage_high). Lowest frequency 2.330 GHz (fast), highest 2.588 GHz (slow); both met.
    * - 2
      - Band overlap shrinks at slow, where the MIM step grows and gate oxide
        does not.
      - major
      - Varactor span at least 1.45 LSB.
-     - band_overlap at every corner. RESULT_2
+     - band_overlap at every corner. Least overlap 33.8% at slow, 69.4% at fast; met.
    * - 3
      - Headroom of a directly coupled complementary stack at ss, -40 C,
        1.62 V.
      - critical
      - NMOS pair cross-coupled through MIM with gates on VGN from a replica.
      - core_startup and tank_swing at slow at both temperatures, and the
-       clock bench's tail and NMOS V_DS. RESULT_3
+       clock bench's tail and NMOS V_DS. Start-up margin 2.38 to 2.46, least at slow; tank swing 1.41 Vpp at slow and -40 C, 1.44 Vpp at 85 C; tail V_DS 0.29 V and NMOS V_DS at the zero crossing 0.43 V at slow and -40 C.
    * - 4
      - False READY at wake from the tank's common-mode step, and a bias that
        then finishes through its own filter resistor.
@@ -47,30 +47,30 @@ First review
      - AC-coupled detector with equalised hold caps, READY blanked until
        BIAS_OK, wake branch opened on READY_INT after BIAS_OK.
      - wake bench with 10 mismatch samples at every corner (ready_guard,
-       wake_time), and the project row ready_guard_pd_pulse. RESULT_4
+       wake_time), and the project row ready_guard_pd_pulse. READY rose at no less than 1.29 Vpp over 30 samples; wake time 52 to 107 ns; met.
    * - 5
      - READY threshold against the poly corner and mismatch.
      - major
      - Threshold 0.85 Vpp, 3-sigma offset at most 15 mV at the detector,
        window 0.66 to 1.04 Vpp.
-     - ready_guard samples at every corner. RESULT_5
+     - ready_guard samples at every corner. Least swing at a READY rise 1.29 Vpp (slow). On a steady swing the detector bench places the threshold at 0.82 to 0.86 Vpp over the corners, with a 3-sigma spread of about 37 mVpp in 10 samples each (``make block BENCH=detector_ready``, not part of CI).
    * - 6
      - Bias filter against wake time and noise.
      - major
      - Wake branch at ten times IREF, large filter capacitor with a small
        resistor, BIAS_OK at 0.3% of V_GS.
      - wake_time at every corner. The phase-noise term through pushing is
-       not run, because the model is not built (pending). RESULT_6
+       not run, because the model is not built (pending). Wake time at most 107 ns against 200 ns; the 100 ns stretch row is missed at slow. The wake branch settles VTAIL 6 to 9 mV off its final level at slow and fast, more than the 0.3% that BIAS_OK assumes; this is open and kept in ``doc/design_notes.rst``.
    * - 7
      - CI time of the first budget.
      - major
      - Preset tank and filter node, 300 ns wake runs, short faulted benches.
-     - Wall time of every CI run, printed by ``.ci/run``. RESULT_7
+     - Wall time of every CI run, printed by ``.ci/run``. The spec check of that run took 1182 s of wall time on 8 cores.
    * - 8
      - Oxide stress on an off bank switch at ff, 1.98 V.
      - major
      - Off switches sit at VBANK.
-     - project row device_voltage on the clock bench at fast. RESULT_8
+     - project row device_voltage on the clock bench at fast. 1.995 V at fast, missed and listed in ``signoff/pending``. The off switches stay within 1.67 V, so the fix works for them, but an on switch has its gate at VDD over a source and drain at VSS.
 
 Second review
 -------------
@@ -102,7 +102,7 @@ Second review
        ``cells/satlo.spice`` until the drawn core is extracted with R.
      - Every whole-macro bench runs with the allowance. RC extraction of the
        tank nets waits for the layout and stands in ``signoff/pending``.
-       RESULT_R2
+       The swing rows above include it.
    * - 3
      - A short PD pulse can leave READY_INT and BIAS_OK high with no
        oscillation.
@@ -111,7 +111,7 @@ Second review
        reset by PD, and BIAS_OK waits a full settling time after the last
        PD fall.
      - wake_pulse bench (PD high for 20 ns at 60 ns and for 3 ns after READY)
-       at every corner, project row ready_guard_pd_pulse. RESULT_R3
+       at every corner, project row ready_guard_pd_pulse. Least swing at a READY rise 1.35 Vpp (slow); met. Pulses shorter than 3 ns and longer than 20 ns are not run.
    * - 4
      - The model has no path for noise behind the bias filter, and that noise
        is common-mode across the balanced tank in ``.noise``.

@@ -1,0 +1,89 @@
+"""Datasheet curves from a signoff run: band coverage and wake-up.
+
+Writes doc/tuning.png and doc/wake.png from build/signoff/satlo/spec, which
+`signoff run signoff/satlo.toml` leaves behind.
+"""
+
+import argparse
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import wake_measure  # noqa: E402
+
+CORNERS = ("tt", "slow", "fast")
+COLOURS = ("tab:blue", "tab:orange", "tab:green")
+BAND = re.compile(r"^band(\d)_(low|high)_ghz = ([0-9.eE+-]+)$")
+
+
+def read_bands(path):
+    bands = {}
+    with open(path) as handle:
+        for line in handle:
+            match = BAND.match(line.strip())
+            if match:
+                code, end, value = int(match[1]), match[2], float(match[3])
+                bands.setdefault(code, {})[end] = value
+    if sorted(bands) != list(range(8)):
+        raise SystemExit(f"{path}: expected bands 0 to 7, found {sorted(bands)}")
+    return bands
+
+
+def plot_tuning(spec, output):
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for offset, corner, colour in zip((-0.2, 0.0, 0.2), CORNERS, COLOURS):
+        path = os.path.join(spec, "tuning", corner, "post.log")
+        print(f"plot_curves: reading {path}")
+        bands = read_bands(path)
+        codes = [code + offset for code in range(8)]
+        lows = [bands[code]["low"] for code in range(8)]
+        highs = [bands[code]["high"] for code in range(8)]
+        axes.vlines(codes, lows, highs, linewidth=5, color=colour, label=corner)
+    axes.axhline(2.38, color="grey", linestyle="--", linewidth=0.8)
+    axes.axhline(2.52, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("band code (each bar spans VTUNE 1.5 to 0.1 V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.legend(frameon=False, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+    print(f"plot_curves: wrote {output}")
+
+
+def plot_wake(spec, output):
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        path = os.path.join(spec, "wake", f"{corner}_sample_1", "wake.dat")
+        print(f"plot_curves: reading {path}")
+        time, diff, ready, supply = wake_measure.read_wave(path)
+        swing = wake_measure.windowed_swing(time, diff)
+        step = max(1, len(time) // 2000)
+        times_ns = [t * 1e9 for t in time[::step]]
+        line, = axes.plot(times_ns, swing[::step], label=f"swing, {corner}")
+        ready_vpp = [level / supply[-1] for level in ready[::step]]
+        axes.plot(times_ns, ready_vpp, color=line.get_color(), linestyle=":", linewidth=0.8)
+    axes.axvline(10, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("time (ns), PD falls at 10 ns")
+    axes.set_ylabel("swing (Vpp), READY/VDD dotted")
+    axes.legend(frameon=False, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+    print(f"plot_curves: wrote {output}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--spec", default="build/signoff/satlo/spec")
+    parser.add_argument("--out", default="doc")
+    args = parser.parse_args()
+    plot_tuning(args.spec, os.path.join(args.out, "tuning.png"))
+    plot_wake(args.spec, os.path.join(args.out, "wake.png"))
+
+
+if __name__ == "__main__":
+    main()
