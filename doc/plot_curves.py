@@ -35,6 +35,15 @@ def read_bands(path):
     return bands
 
 
+def finish(figure, axes, xlabel, ylabel, output):
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.legend(frameon=False, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output, dpi=100)
+    print(f"plot_curves: wrote {output}")
+
+
 def plot_tuning(spec, output):
     figure, axes = plt.subplots(figsize=(6, 3.5))
     for offset, corner, colour in zip((-0.2, 0.0, 0.2), CORNERS, COLOURS):
@@ -47,12 +56,7 @@ def plot_tuning(spec, output):
         axes.vlines(codes, lows, highs, linewidth=5, color=colour, label=corner)
     axes.axhline(2.38, color="grey", linestyle="--", linewidth=0.8)
     axes.axhline(2.52, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("band code (each bar spans VTUNE 1.5 to 0.1 V)")
-    axes.set_ylabel("frequency (GHz)")
-    axes.legend(frameon=False, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
-    print(f"plot_curves: wrote {output}")
+    finish(figure, axes, "band code (each bar spans VTUNE 1.5 to 0.1 V)", "frequency (GHz)", output)
 
 
 def plot_wake(spec, output):
@@ -68,12 +72,7 @@ def plot_wake(spec, output):
         ready_vpp = [level / supply[-1] for level in ready[::step]]
         axes.plot(times_ns, ready_vpp, color=line.get_color(), linestyle=":", linewidth=0.8)
     axes.axvline(10, color="grey", linestyle="--", linewidth=0.8)
-    axes.set_xlabel("time (ns), PD falls at 10 ns")
-    axes.set_ylabel("swing (Vpp), READY/VDD dotted")
-    axes.legend(frameon=False, fontsize=8)
-    figure.tight_layout()
-    figure.savefig(output, dpi=100)
-    print(f"plot_curves: wrote {output}")
+    finish(figure, axes, "time (ns), PD falls at 10 ns", "swing (Vpp), READY/VDD dotted", output)
 
 
 def main():
