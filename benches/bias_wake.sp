@@ -18,7 +18,7 @@ rpd pdin pd 1k
 vrdy rdyin 0 pwl(0 0 {trdy} 0 {trdy+0.1n} {vdd})
 rrdy rdyin ready_int 1k
 
-xdut iref pd ready_int vtail vgn vbank bias_ok ib_det ib_cmp vdd 0 satlo_bias
+xdut iref pd ready_int vtail vgn vbank bias_ok pd_int ib_det ib_cmp vdd 0 satlo_bias
 
 * core tail, drain held at 0.3 V
 xmtail tdrain vtail 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
@@ -42,7 +42,7 @@ xmcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 
 .control
 set num_threads=1
-save vdd vtail bias_ok pd vgn vbank xdut.wake i(vdd) i(vtd) i(viref)
+save vdd vtail bias_ok pd pd_int vgn vbank xdut.wake xdut.ramp2 i(vdd) i(vtd) i(viref)
 
 * sleep for 1 us, wake, READY_INT 80 ns after PD falls
 echo "sleep, then wake"
@@ -108,5 +108,25 @@ let t_bias_ok_pulse_ns = (t_ok_again - t_pd_back) * 1e9
 let pulse_margin_ns = t_bias_ok_pulse_ns - t_node_pulse_ns
 let ok_in_pulse_frac = ok_in_pulse / v(vdd)[0]
 print t_node_pulse_ns t_bias_ok_pulse_ns pulse_margin_ns ok_in_pulse_frac
+* PD pulsed high for 1 ns after BIAS_OK: PD_INT must hold until the ramps are
+* low, so that BIAS_OK again waits its full time
+echo "1 ns PD pulse after BIAS_OK"
+alterparam tpd = 100n
+alterparam tpulse = 300n
+alterparam wpulse = 1n
+alterparam trdy = 250n
+reset
+tran 0.02n 500n 0 0.2n
+let vh = v(vdd)[0]/2
+meas tran t_ok_first when v(bias_ok)=$&vh rise=1
+meas tran t_pd_fall1 when v(pd)=$&vh fall=1
+meas tran t_pd_fall2 when v(pd)=$&vh fall=2
+meas tran t_pdint_fall when v(pd_int)=$&vh fall=2
+meas tran ramp2_release find v(xdut.ramp2) when v(pd_int)=$&vh fall=2
+meas tran t_ok_short when v(bias_ok)=$&vh rise=1 td=301n
+let t_bias_ok_first_ns = (t_ok_first - t_pd_fall1) * 1e9
+let t_pd_int_hold_ns = (t_pdint_fall - t_pd_fall2) * 1e9
+let t_bias_ok_short_ns = (t_ok_short - t_pd_fall2) * 1e9
+print t_bias_ok_first_ns t_pd_int_hold_ns ramp2_release t_bias_ok_short_ns
 .endc
 .end

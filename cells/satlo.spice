@@ -10,14 +10,14 @@ rwcn COILN TANKN 0.25
 xcore TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VDD VSS satlo_core
 
 * bias and control
-xbias IREF PD READY_INT VTAIL VGN VBANK BIAS_OK IB_DET IB_CMP VDD VSS satlo_bias
+xbias IREF PD READY_INT VTAIL VGN VBANK BIAS_OK PD_INT IB_DET IB_CMP VDD VSS satlo_bias
 
 * clock outputs
 xbuf TANKP TANKN OUTP OUTN PD VDD VSS satlo_buffer
 
 * swing detection
-xdet TANKP TANKN PD IB_DET HOLD REF VDD VSS satlo_detector
-xcmp HOLD REF IB_CMP PD BIAS_OK READY READY_INT VDD VSS satlo_comparator
+xdet TANKP TANKN PD_INT IB_DET HOLD REF VDD VSS satlo_detector
+xcmp HOLD REF IB_CMP PD_INT BIAS_OK READY READY_INT VDD VSS satlo_comparator
 
 * estimated wire loads
 * Remove a block's entries when its drawn layout replaces the schematic, because
@@ -29,6 +29,7 @@ cwvg VGN VSS 10f
 cwvb VBANK VSS 10f
 cwbo BIAS_OK VSS 5f
 cwri READY_INT VSS 5f
+cwpi PD_INT VSS 10f
 cwid IB_DET VSS 5f
 cwic IB_CMP VSS 5f
 cwho HOLD VSS 3f

@@ -1,6 +1,6 @@
 * satlo bias and wake control
 
-.subckt satlo_bias IREF PD READY_INT VTAIL VGN VBANK BIAS_OK IB_DET IB_CMP VDD VSS
+.subckt satlo_bias IREF PD READY_INT VTAIL VGN VBANK BIAS_OK PD_INT IB_DET IB_CMP VDD VSS
 * invert PD
 * Every PMOS here is 0.25 um or longer, because a 0.15 um pfet_01v8 leaks about
 * 40 nA per um at ff, 85 C with VDD across it.
@@ -79,24 +79,46 @@ xrbank2 VBANK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=55
 * V_GS, so the times track the filter charge over the corners.
 xmr1 ramp1 pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc1 VSS ramp1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmr1off ramp1 PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr1off ramp1 PD_INT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt1 t1n ramp1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt1ld t1n pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt1on t1n pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1on t1n pdib VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt1bp t1 t1n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt1bn t1 t1n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmr2 ramp2 pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc2 VSS ramp2 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmr2off ramp2 PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmr2off ramp2 PD_INT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt2 t2n ramp2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2ld t2n pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmt2on t2n pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2on t2n pdib VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * square up the trip outputs
 xmt2bp t2 t2n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2bn t2 t2n VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmt2cp t2s t2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt2cn t2s t2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* hold the reset after PD until both ramps are discharged
+* PD_INT = PD + PD_INT.busy: PD sets it, and it clears only once PD is low and
+* neither ramp is above about 0.35 V, so a PD pulse of any width restarts the full
+* BIAS_OK time and the detector and comparator resets with it. After a long sleep
+* the ramps are already low and PD_INT follows PD within two gate delays.
+* The sense devices are wide against a 1 uA pull-up so that they trip low in the
+* ramp; the pull-up draws only while the ramps are high, which is while awake.
+xmbs1 busyn ramp1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbs2 busyn ramp2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbsld busyn VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbyp busy busyn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbyn busy busyn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmq1 pdib PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq2 pdib PD_INT q_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq3 q_m busy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq4 q_u PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq5 pdib PD_INT q_u VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq6 pdib busy q_u VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* PD_INT drives the detector and comparator clamps and the ramp discharge
+xmqop PD_INT pdib VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xmqon PD_INT pdib VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * enable the wake branch until READY_INT
 xmwk1 wk_m PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -108,10 +130,10 @@ xmwkcn wakec wake VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.2
 xmwkdp wakedn wakec VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmwkdn wakedn wakec VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* raise BIAS_OK at the second trip, clear it with PD at once
-xmok1 ok_m PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* raise BIAS_OK at the second trip, clear it with PD_INT at once
+xmok1 ok_m PD_INT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmok2 BIAS_OK t2s ok_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmok3 BIAS_OK PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmok3 BIAS_OK PD_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmok4 BIAS_OK t2s VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * flag READY_INT and BIAS_OK both high

@@ -210,6 +210,19 @@ Tail current below 3.0 mA
    at 0.2 to 0.45 V, so the 1:30 mirror gives 2.65 to 2.9 mA. The swing is well
    above its targets, so this is left as it is.
 
+READY after a 1 ns PD pulse
+   With READY high, a 1 ns PD pulse at slow lowered READY, but READY rose again
+   4 ns after PD fell, at 0.43 Vpp and falling, and stayed high for 22 ns with
+   no swing (``signoff sim signoff/satlo.toml wake_pulse --corner slow``). PD
+   cleared BIAS_OK and READY_INT only while it was high: 1 ns did not discharge
+   the timer ramps, so BIAS_OK came back at once, and the detector's decision
+   was stale. The bias now holds an internal reset, PD_INT, from PD until both
+   ramps are low; PD_INT clears BIAS_OK, the ramps, the detector and the
+   comparator. After the fix the same run gives READY 54 ns after the 1 ns
+   pulse at 1.38 Vpp, and ``make block BENCH=bias_wake CORNER=slow`` gives
+   PD_INT held 14.5 ns after that pulse and BIAS_OK 52 ns after PD falls,
+   against 53 ns from a long sleep.
+
 Parts not built yet
 -------------------
 

@@ -107,11 +107,17 @@ Second review
      - A short PD pulse can leave READY_INT and BIAS_OK high with no
        oscillation.
      - major
-     - PD clears BIAS_OK and READY_INT directly, the detector's hold caps are
-       reset by PD, and BIAS_OK waits a full settling time after the last
-       PD fall.
-     - wake_pulse bench (PD high for 20 ns at 60 ns and for 3 ns after READY)
-       at every corner, project row ready_guard_pd_pulse. Least swing at a READY rise 1.35 Vpp (slow); met. Pulses shorter than 3 ns and longer than 20 ns are not run.
+     - PD sets an internal reset, PD_INT, that holds until the BIAS_OK timer
+       ramps are low. PD_INT clears BIAS_OK and READY_INT directly and resets
+       the detector's hold caps, so BIAS_OK waits its full time after every
+       PD fall, however short the pulse.
+     - wake_pulse bench at every corner, project row ready_guard_pd_pulse:
+       PD high for 20 ns at 60 ns (mid-wake), and after READY for 1 ns, 3 ns
+       and 50 ns. The first cut, which cleared the two flags only while PD
+       was high, raised READY at 0.43 Vpp after the 1 ns pulse at slow. With
+       PD_INT, ``signoff sim signoff/satlo.toml wake_pulse --corner slow``
+       gives a least swing at a READY rise of 1.35 Vpp; met. Pulses shorter
+       than 1 ns are not run.
    * - 4
      - The model has no path for noise behind the bias filter, and that noise
        is common-mode across the balanced tank in ``.noise``.
