@@ -4,7 +4,7 @@
 VSUP vdd 0 {vdd}
 
 * place the core on its inductor
-XCORE tankp tankn vtune b0 b1 b2 vtail vgn vbank vdd 0 satlo_core
+XCORE tankp tankn vtune b0 b1 b2 vtail vgn vbank vbanklo vdd 0 satlo_core
 XIND tankp tankn 0 satlo_ind
 
 * load with wiring and buffer and detector inputs
@@ -20,6 +20,7 @@ XREF vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=1
 * stand in for VGN and VBANK
 VGN vgn 0 1.1
 VBANK vbank 0 1.0
+VBANKLO vbanklo 0 0.11
 
 * drive the band code through 1 kOhm
 VB0 b0src 0 0

@@ -4,7 +4,7 @@
 VSUP vdd 0 {vdd}
 
 * set code 7 and VTUNE 1.5 V
-XCORE tankp tankn vtune b0 b1 b2 vtail vgn vbank vdd 0 satlo_core
+XCORE tankp tankn vtune b0 b1 b2 vtail vgn vbank vbanklo vdd 0 satlo_core
 VB0 b0src 0 {vdd}
 VB1 b1src 0 {vdd}
 VB2 b2src 0 {vdd}
@@ -29,6 +29,7 @@ IREF vdd vtail 100u
 XREF vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 VGN vgn 0 1.1
 VBANK vbank 0 1.0
+VBANKLO vbanklo 0 0.11
 
 * choke in place of the inductor so the core sets its own operating point
 LCP tankp center 1u

@@ -1,6 +1,6 @@
 * satlo bias and wake control
 
-.subckt satlo_bias IREF PD READY_INT VTAIL VGN VBANK BIAS_OK PD_INT IB_DET IB_CMP VDD VSS
+.subckt satlo_bias IREF PD READY_INT VTAIL VGN VBANK VBANK_LO BIAS_OK PD_INT IB_DET IB_CMP VDD VSS
 * invert PD
 * Every PMOS here is 0.25 um or longer, because a 0.15 um pfet_01v8 leaks about
 * 40 nA per um at ff, 85 C with VDD across it.
@@ -72,7 +72,10 @@ xmwdon wds wakedn VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30
 * bias the band switches
 xmbankon vtop PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrbank1 vtop VBANK VSS sky130_fd_pr__res_high_po w=0.35 l=44
-xrbank2 VBANK VSS VSS sky130_fd_pr__res_high_po w=0.35 l=55
+* The last 6 of the 55 um to VSS tap VBANK_LO at about VDD/16 for the on
+* switches; it carries no DC load, and the divider is off in sleep.
+xrbank2 VBANK VBANK_LO VSS sky130_fd_pr__res_high_po w=0.35 l=49
+xrbank3 VBANK_LO VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6
 
 * time the boost and BIAS_OK from IREF
 * Both ramps charge from copies of IREF onto MOS caps and trip at about the reference

@@ -10,17 +10,19 @@ XRR right BIAS VSS sky130_fd_pr__res_high_po w=0.69 l=105
 .ends satlo_core_unit
 
 * drive one bank bit
-.subckt satlo_core_bit B GATE BIAS VBANK VDD VSS
+.subckt satlo_core_bit B GATE BIAS VBANK VBANK_LO VDD VSS
 XN1 bn B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP1 bn B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2 GATE bn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2 GATE bn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* source and drain bias runs from VBANK so an off switch never sees VDD
-XN3 BIAS GATE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* source and drain bias runs from VBANK so an off switch never sees VDD, and
+* from VBANK_LO (about VDD/16) so an on switch's gate stays within 1.95 V of
+* its channel at 1.98 V
+XN3 BIAS GATE VBANK_LO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3 BIAS GATE VBANK VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends satlo_core_bit
 
-.subckt satlo_core TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VDD VSS
+.subckt satlo_core TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VBANK_LO VDD VSS
 
 * cross-couple the pmos pair
 XMP1 TANKP TANKN VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
@@ -50,9 +52,9 @@ XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 
 * buffer the band code
-XBIT0 B0 gate0 bias0 VBANK VDD VSS satlo_core_bit
-XBIT1 B1 gate1 bias1 VBANK VDD VSS satlo_core_bit
-XBIT2 B2 gate2 bias2 VBANK VDD VSS satlo_core_bit
+XBIT0 B0 gate0 bias0 VBANK VBANK_LO VDD VSS satlo_core_bit
+XBIT1 B1 gate1 bias1 VBANK VBANK_LO VDD VSS satlo_core_bit
+XBIT2 B2 gate2 bias2 VBANK VBANK_LO VDD VSS satlo_core_bit
 
 * build the binary bank from repeated units
 XU0 TANKP TANKN gate0 bias0 VSS satlo_core_unit

@@ -223,6 +223,15 @@ READY after a 1 ns PD pulse
    PD_INT held 14.5 ns after that pulse and BIAS_OK 52 ns after PD falls,
    against 53 ns from a long sleep.
 
+On bank switch over 1.95 V at fast
+   The plan puts an on switch's source and drain at VSS, so its gate sees the
+   whole supply, and the project row device_voltage read 1.995 V at fast (the
+   6487224 run). The bias now taps VBANK_LO, about VDD/16, from the bottom of
+   the VBANK divider, and the bit drivers pull an on switch's source and
+   drain to it. ``signoff sim signoff/satlo.toml clock --corner fast`` gives
+   1.848 V with the lowest band still at 2.330 GHz. The on switch has about
+   0.1 V less overdrive at slow, where its resistance rises by roughly a tenth.
+
 Parts not built yet
 -------------------
 

@@ -69,8 +69,13 @@ First review
    * - 8
      - Oxide stress on an off bank switch at ff, 1.98 V.
      - major
-     - Off switches sit at VBANK.
-     - project row device_voltage on the clock bench at fast. 1.995 V at fast, missed and listed in ``signoff/pending``. The off switches stay within 1.67 V, so the fix works for them, but an on switch has its gate at VDD over a source and drain at VSS.
+     - Off switches sit at VBANK. On switches sit at VBANK_LO, about VDD/16
+       from the same divider, because with source and drain at VSS their
+       gate saw the full 1.98 V.
+     - project row device_voltage on the clock bench at fast. With on
+       switches at VSS it gave 1.995 V (commit 6487224); with VBANK_LO,
+       ``signoff sim signoff/satlo.toml clock --corner fast`` gives 1.848 V;
+       met.
 
 Second review
 -------------
