@@ -32,14 +32,14 @@ First review
        does not.
      - major
      - Varactor span at least 1.45 LSB.
-     - band_overlap at every corner. Least overlap 33.8% at slow, 69.4% at fast; met.
+     - band_overlap at every corner. Least overlap 33.9% at slow, 69.5% at fast; met.
    * - 3
      - Headroom of a directly coupled complementary stack at ss, -40 C,
        1.62 V.
      - critical
      - NMOS pair cross-coupled through MIM with gates on VGN from a replica.
      - core_startup and tank_swing at slow at both temperatures, and the
-       clock bench's tail and NMOS V_DS. Start-up margin 2.38 to 2.46, least at slow; tank swing 1.41 Vpp at slow and -40 C, 1.44 Vpp at 85 C; tail V_DS 0.29 V and NMOS V_DS at the zero crossing 0.43 V at slow and -40 C.
+       clock bench's tail and NMOS V_DS. Start-up margin 2.38 to 2.46, least at slow; tank swing 1.39 Vpp at slow at both -40 C and 85 C; tail V_DS 0.29 V and NMOS V_DS at the zero crossing 0.43 V at slow and -40 C.
    * - 4
      - False READY at wake from the tank's common-mode step, and a bias that
        then finishes through its own filter resistor.
@@ -47,13 +47,13 @@ First review
      - AC-coupled detector with equalised hold caps, READY blanked until
        BIAS_OK, wake branch opened on READY_INT after BIAS_OK.
      - wake bench with 10 mismatch samples at every corner (ready_guard,
-       wake_time), and the project row ready_guard_pd_pulse. READY rose at no less than 1.29 Vpp over 30 samples; wake time 52 to 107 ns; met.
+       wake_time), and the project row ready_guard_pd_pulse. READY rose at no less than 1.30 Vpp over 30 samples; wake time 52 to 107 ns; met.
    * - 5
      - READY threshold against the poly corner and mismatch.
      - major
      - Threshold 0.85 Vpp, 3-sigma offset at most 15 mV at the detector,
        window 0.66 to 1.04 Vpp.
-     - ready_guard samples at every corner. Least swing at a READY rise 1.29 Vpp (slow). On a steady swing the detector bench places the threshold at 0.82 to 0.86 Vpp over the corners, with a 3-sigma spread of about 37 mVpp in 10 samples each (``make block BENCH=detector_ready``, not part of CI).
+     - ready_guard samples at every corner. Least swing at a READY rise 1.30 Vpp (slow). On a steady swing the detector bench places the threshold at 0.82 to 0.86 Vpp over the corners, with a 3-sigma spread of about 37 mVpp in 10 samples each (``make block BENCH=detector_ready``, not part of CI).
    * - 6
      - Bias filter against wake time and noise.
      - major
@@ -65,7 +65,7 @@ First review
      - CI time of the first budget.
      - major
      - Preset tank and filter node, 300 ns wake runs, short faulted benches.
-     - Wall time of every CI run, printed by ``.ci/run``. The spec check of that run took 1182 s of wall time on 8 cores.
+     - Wall time of every CI run, printed by ``.ci/run``. The spec check of that run took 1441 s of wall time on 8 cores, and the whole of ``.ci/run`` 1453 s.
    * - 8
      - Oxide stress on an off bank switch at ff, 1.98 V.
      - major

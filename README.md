@@ -31,36 +31,35 @@ IREF, PD ──► satlo_bias ──VTAIL, VGN, VBANK──► satlo_core ◄─
 
 ## Results
 
-Every figure below comes from `signoff run signoff/satlo.toml` at commit 6487224,
-on the schematic with the estimated wire loads, at the corners tt (1.8 V, 27 C),
-slow (ss, 1.62 V, -40 C, high res and cap) and fast (ff, 1.98 V, 85 C, low res and
-cap). The wake rows ran 10 mismatch samples at each corner. The last line of that
-run was `SIGNOFF FAIL`, because the project row on device voltage was missed and
-not yet listed, and the pending list still held a row for the stretch phase-noise
-row, under which nothing fails. `signoff/pending` now lists the first and drops the
-second. The phase-noise figures (LTV model estimate) and the model agreement are
-not measured yet.
+Every figure below comes from `signoff run signoff/satlo.toml`, run by `.ci/run` on
+a clean clone of commit e2e7751, on the schematic with the estimated wire loads, at
+the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high res and cap) and fast
+(ff, 1.98 V, 85 C, low res and cap). The wake rows ran 10 mismatch samples at each
+corner. The last line of that run was `SIGNOFF OPEN`: every row that fails is in
+`signoff/pending`. The phase-noise figures (LTV model estimate) and the model
+agreement are not measured yet, and the wake-up stretch goal of 100 ns is missed
+at slow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Clock output swing over VDD, typical | at least 0.8 | 1.089 |  | tt | 1.089 | 1.089 | met on the schematic |
 | Clock output swing over VDD, every corner | at least 0.8 | 1.0714 |  | fast | 1.0714 | 1.1171 | met on the schematic |
-| Lowest frequency of all codes | at most 2.38 | 2.3301 | GHz | fast | 2.1181 | 2.3301 | met on the schematic |
-| Highest frequency of all codes | at least 2.52 | 2.588 | GHz | slow | 2.588 | 2.8612 | met on the schematic |
-| Least overlap of adjacent bands | at least 10 | 33.81 | % | slow | 33.81 | 69.43 | met on the schematic |
+| Lowest frequency of all codes | at most 2.38 | 2.3302 | GHz | fast | 2.1181 | 2.3302 | met on the schematic |
+| Highest frequency of all codes | at least 2.52 | 2.5881 | GHz | slow | 2.5881 | 2.8613 | met on the schematic |
+| Least overlap of adjacent bands | at least 10 | 33.87 | % | slow | 33.87 | 69.46 | met on the schematic |
 | Phase noise at 1 MHz offset (LTV model estimate) | at most -108 |  | dBc/Hz |  |  |  | not measured |
 | Phase noise at 1 MHz offset, typical (LTV model estimate) | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| Awake power | at most 11 | 7.406 | mW | tt | 7.1911 | 7.406 | met on the schematic |
-| Differential tank swing at 1.62 V | at least 0.8 | 1.4075 | Vpp | slow temp=-40 | 1.4075 | 2.0003 | met on the schematic |
-| PD falling to READY high with swing within 10% of settled | at most 200 | 107.32 | ns | slow sample 9 | 52.22 | 107.32 | met on the schematic |
-| Least differential swing whenever READY rises | at least 0.6 | 1.293 | Vpp | slow sample 1 | 1.293 | 1.9114 | met on the schematic |
-| Wake-up, stretch goal | at most 100 | 107.32 | ns | slow sample 9 | 52.22 | 107.32 | missed on the schematic (stretch) |
-| Power-down current from VDD and IREF | at most 2 | 1.1781 | uA | fast | 1.1781 | 1.1781 | met on the schematic |
+| Awake power | at most 11 | 7.4119 | mW | tt | 7.1941 | 7.4119 | met on the schematic |
+| Differential tank swing at 1.62 V | at least 0.8 | 1.3896 | Vpp | slow temp=-40 | 1.3896 | 1.9784 | met on the schematic |
+| PD falling to READY high with swing within 10% of settled | at most 200 | 107.03 | ns | slow sample 9 | 51.91 | 107.03 | met on the schematic |
+| Least differential swing whenever READY rises | at least 0.6 | 1.2959 | Vpp | slow sample 1 | 1.2959 | 1.9154 | met on the schematic |
+| Wake-up, stretch goal | at most 100 | 107.03 | ns | slow sample 9 | 51.91 | 107.03 | missed on the schematic (stretch) |
+| Power-down current from VDD and IREF | at most 2 | 1.1782 | uA | fast | 1.1782 | 1.1782 | met on the schematic |
 | Model against extracted core, frequency error at 8 codes and both VTUNE ends | at most 2 |  | % |  |  |  | not measured |
-| Small-signal negative conductance over tank loss, lowest band | at least 2 | 2.383 |  | slow | 2.383 | 2.4632 | met on the schematic |
+| Small-signal negative conductance over tank loss, lowest band | at least 2 | 2.3757 |  | slow | 2.3757 | 2.4585 | met on the schematic |
 | Phase margin of the self-biased inverter loop | at least 45 | 85.407 | deg | slow | 85.407 | 95.683 | met on the schematic |
-| Least differential swing whenever READY rises, with PD pulsed high mid-wake and after READY | at least 0.6 | 1.3461 | Vpp | slow | 1.3461 | 1.9317 | met on the schematic |
-| Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of a core device | at most 1.95 | 1.9948 | V | fast | 1.9948 | 1.9948 | missed on the schematic |
+| Least differential swing whenever READY rises, with PD pulsed high mid-wake and after READY | at least 0.6 | 1.3469 | Vpp | slow | 1.3469 | 1.9221 | met on the schematic |
+| Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of a core device | at most 1.95 | 1.8476 | V | fast | 1.8476 | 1.8476 | met on the schematic |
 
 The curves below come from the same run. The bars span each band from VTUNE 1.5 V
 to 0.1 V, and the dashed lines are the specification's 2.38 and 2.52 GHz. The wake
