@@ -103,11 +103,13 @@ xmt2cn t2s t2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.14
 
 * hold the reset after PD until both ramps are discharged
 * PD_INT = PD + PD_INT.busy: PD sets it, and it clears only once PD is low and
-* neither ramp is above about 0.35 V, so a PD pulse of any width restarts the full
-* BIAS_OK time and the detector and comparator resets with it. After a long sleep
-* the ramps are already low and PD_INT follows PD within two gate delays.
-* The sense devices are wide against a 1 uA pull-up so that they trip low in the
-* ramp; the pull-up draws only while the ramps are high, which is while awake.
+* both ramps are discharged, so a PD pulse of any width restarts the full BIAS_OK
+* time and the detector and comparator resets with it. After a long sleep the
+* ramps are already low and PD_INT follows PD within two gate delays.
+* The sense devices are wide against a weak 0.42/8 pull-up so that they release
+* only near the bottom of the ramp (ramp2 at 2 mV, 14.5 ns after a 1 ns pulse, in
+* the bias_wake bench at slow); the pull-up draws only while the ramps are high,
+* which is while awake.
 xmbs1 busyn ramp1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbs2 busyn ramp2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbsld busyn VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
