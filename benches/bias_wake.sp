@@ -18,7 +18,7 @@ rpd pdin pd 1k
 vrdy rdyin 0 pwl(0 0 {trdy} 0 {trdy+0.1n} {vdd})
 rrdy rdyin ready_int 1k
 
-xdut iref pd ready_int vtail vgn vbank vbank_lo bias_ok pd_int ib_det ib_cmp vdd 0 satlo_bias
+xdut iref pd ready_int vtail vgn vbank vbank_lo bias_ok pd_int settle ib_det ib_cmp vdd 0 satlo_bias
 
 * core tail, drain held at 0.3 V
 xmtail tdrain vtail 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98

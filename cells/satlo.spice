@@ -7,10 +7,10 @@
 xind COILP COILN VSS satlo_ind
 rwcp COILP TANKP 0.25
 rwcn COILN TANKN 0.25
-xcore TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VBANK_LO VDD VSS satlo_core
+xcore TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VBANK_LO PD_INT SETTLE VDD VSS satlo_core
 
 * bias and control
-xbias IREF PD READY_INT VTAIL VGN VBANK VBANK_LO BIAS_OK PD_INT IB_DET IB_CMP VDD VSS satlo_bias
+xbias IREF PD READY_INT VTAIL VGN VBANK VBANK_LO BIAS_OK PD_INT SETTLE IB_DET IB_CMP VDD VSS satlo_bias
 
 * clock outputs
 xbuf TANKP TANKN OUTP OUTN PD VDD VSS satlo_buffer
@@ -31,6 +31,7 @@ cwvl VBANK_LO VSS 10f
 cwbo BIAS_OK VSS 5f
 cwri READY_INT VSS 5f
 cwpi PD_INT VSS 10f
+cwst SETTLE VSS 10f
 cwid IB_DET VSS 5f
 cwic IB_CMP VSS 5f
 cwho HOLD VSS 3f

@@ -1,6 +1,6 @@
 * satlo bias and wake control
 
-.subckt satlo_bias IREF PD READY_INT VTAIL VGN VBANK VBANK_LO BIAS_OK PD_INT IB_DET IB_CMP VDD VSS
+.subckt satlo_bias IREF PD READY_INT VTAIL VGN VBANK VBANK_LO BIAS_OK PD_INT SETTLE IB_DET IB_CMP VDD VSS
 * invert PD
 * Every PMOS here is 0.25 um or longer, because a 0.15 um pfet_01v8 leaks about
 * 40 nA per um at ff, 85 C with VDD across it.
@@ -140,6 +140,12 @@ xmok1 ok_m PD_INT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.5
 xmok2 BIAS_OK t2s ok_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmok3 BIAS_OK PD_INT VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmok4 BIAS_OK t2s VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* hold the core's coupled nodes until BIAS_OK
+* SETTLE is high in sleep and through the wake until the tail current is within
+* 2% of final, which is when the tank common mode has finished its step.
+xmstp SETTLE BIAS_OK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmstn SETTLE BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * flag READY_INT and BIAS_OK both high
 xmrk1 rdyokn READY_INT rk_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -22,7 +22,7 @@ XN3 BIAS GATE VBANK_LO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.
 XP3 BIAS GATE VBANK VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends satlo_core_bit
 
-.subckt satlo_core TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VBANK_LO VDD VSS
+.subckt satlo_core TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VBANK_LO PD SETTLE VDD VSS
 
 * cross-couple the pmos pair
 XMP1 TANKP TANKN VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
