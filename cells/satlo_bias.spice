@@ -34,8 +34,13 @@ xmpair VGN VGN ps VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 xmpairon ps pdb srep VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfollow VDD VTAIL srep VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 xmsink srep g0 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
-xmvgnoff VGN PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrepoff srep PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* park VGN a threshold below VDD in sleep
+* The NMOS gates then start at or above their awake level and only fall at wake.
+* Gates that rose from VSS at wake coupled 0.2 V through the 1 pF caps onto a tank
+* already at VDD, and the pair saw 2.08 V drain to source at fast.
+xmvgnpark VDD PD VGN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * boost the replica for the first part of the wake
 * The boost is a fivefold copy of the replica on its own source node. Its follower
