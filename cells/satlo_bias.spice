@@ -38,9 +38,9 @@ xmrepoff srep PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29
 
 * park VGN a threshold below VDD in sleep
 * The NMOS gates then start at or above their awake level and only fall at wake.
-* Gates that rose from VSS at wake coupled 0.2 V through the 1 pF caps onto a tank
-* already at VDD, and the pair saw 2.08 V drain to source at fast.
-xmvgnpark VDD PD VGN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Gates rising from VSS at wake would couple about 0.2 V through the 1 pF caps
+* onto a tank already at VDD, and the pair would see 2.08 V drain to source at fast.
+xmvgnpark VDD PD VGN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ carries only leakage in sleep
 
 * boost the replica for the first part of the wake
 * The boost is a fivefold copy of the replica on its own source node. Its follower
