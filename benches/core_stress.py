@@ -9,7 +9,8 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HARNESS = os.path.join(ROOT, "benches", "harness.spice")
 CELLS = [os.path.join(ROOT, "cells", name) for name in ("satlo.spice", "satlo_core.spice")]
 OUTPUT = os.path.join(ROOT, "benches", "core_stress.spice")
-MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
+KIT = "sky130_fd_pr__"
+MOS = re.compile(KIT + r"[np]fet_\w+$")
 PAIRS = (("g", "s", "gate-source"), ("g", "d", "gate-drain"), ("d", "s", "drain-source"))
 GROUND = "0"
 
@@ -57,7 +58,7 @@ def parse(text):
             if inside is None:
                 raise StressError(".ends with no .subckt")
             inside = None
-        elif keyword.startswith("x"):
+        elif keyword[0] in "xm":
             (subcircuits[inside][1] if inside else top).append(line)
     if inside is not None:
         raise StressError(f".subckt {inside} has no .ends")
@@ -84,6 +85,8 @@ def flatten(subcircuits, cell, path, nets):
             if len(nodes) != len(inner_ports):
                 raise StressError(f"{path}.{name}: {len(nodes)} nodes for the {len(inner_ports)} ports of {model}")
             yield from flatten(subcircuits, model, f"{path}.{name}", dict(zip(inner_ports, map(node, nodes))))
+        elif not model.startswith(KIT):
+            raise StressError(f"{path}.{name}: no .subckt {model} in the files read")
 
 
 def core_devices(harness_text, cell_texts, top="satlo", core="satlo_core"):

@@ -2,6 +2,7 @@
 
 import argparse
 import collections
+import math
 import os
 import sys
 
@@ -35,6 +36,8 @@ def read_table(path):
             values = [float(field) for field in fields]
         except ValueError as error:
             raise MeasureError(f"{path}:{number}: {error}") from error
+        if not all(map(math.isfinite, values)):
+            raise MeasureError(f"{path}:{number}: a value is not finite")
         for name, value in zip(names, values):
             columns[name].append(value)
     time = columns["time"]

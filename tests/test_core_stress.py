@@ -57,6 +57,12 @@ def test_wrong_node_count_fails():
         cs.core_devices(case("wake_stress_harness.spice"), [cells])
 
 
+def test_unknown_subcircuit_fails():
+    cells = case("wake_stress_cells.spice").replace("XU0 P mid VSS unit", "XU0 P mid VSS unit_elsewhere")
+    with pytest.raises(cs.StressError, match="no .subckt unit_elsewhere"):
+        cs.core_devices(case("wake_stress_harness.spice"), [cells])
+
+
 def test_harness_without_macro_fails():
     with pytest.raises(cs.StressError, match="0 instances of satlo"):
         cs.core_devices("VDDM vddm 0 1.8\n", [case("wake_stress_cells.spice")])

@@ -217,6 +217,11 @@ def test_garbled_file_fails():
         wm.read_wave(os.path.join(CASES, "wake_garbled.dat"))
 
 
+def test_nan_value_fails():
+    with pytest.raises(wm.MeasureError, match="not finite"):
+        wm.read_wave(os.path.join(CASES, "wake_nan.dat"))
+
+
 def test_short_row_fails():
     with pytest.raises(wm.MeasureError, match="expected 5 fields, got 4"):
         wm.read_wave(os.path.join(CASES, "wake_short_row.dat"))
