@@ -39,17 +39,21 @@ XRG2 gaten2 VGN VSS sky130_fd_pr__res_high_po w=1 l=30
 * sink the tail current, 30 mirror units
 XMT tail VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
 
-* couple the varactors, gates to VSS and wells on VTUNE
-XCV1 TANKP varp sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-XCV2 TANKN varn sky130_fd_pr__cap_mim_m3_1 w=44.6 l=44.6
-XMV1 VTUNE varp VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
-XMV2 VTUNE varn VTUNE VTUNE sky130_fd_pr__pfet_01v8 w=160 l=1 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
-XRV1 varp VSS VSS sky130_fd_pr__res_high_po w=1 l=61
-XRV2 varn VSS VSS sky130_fd_pr__res_high_po w=1 l=61
+* couple the varactors in inversion, wells on VDD and channels on VTUNE
+* The gates rest on VSS, the quietest and lowest bias there is, because any
+* higher bias moves the C-V step further up at slow. The coupling MIM is about
+* 0.6 of the inverted varactor, so that a gate swings with under half the tank
+* and stays within 1.95 V of VTUNE up to about 1.6 V.
+XCV1 TANKP varp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XCV2 TANKN varn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+XMV1 VTUNE varp VTUNE VDD sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34   $ low threshold centres the C-V step in 0.1 to 1.5 V at slow and fast
+XMV2 VTUNE varn VTUNE VDD sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34   $ low threshold centres the C-V step in 0.1 to 1.5 V at slow and fast
+XRV1 varp VSS VSS sky130_fd_pr__res_high_po w=1 l=12   $ gate recovers from the wake step in about 10 ns, corner above 1 MHz keeps its noise low
+XRV2 varn VSS VSS sky130_fd_pr__res_high_po w=1 l=12   $ gate recovers from the wake step in about 10 ns, corner above 1 MHz keeps its noise low
 
 * add the fixed tank cap in both plate orientations
-XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
-XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
+XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6   $ f_max 2.58 GHz at slow, f_min 2.33 GHz at fast
+XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6   $ f_max 2.58 GHz at slow, f_min 2.33 GHz at fast
 
 * buffer the band code
 XBIT0 B0 gate0 bias0 VBANK VBANK_LO VDD VSS satlo_core_bit
