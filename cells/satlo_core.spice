@@ -46,14 +46,14 @@ XMT tail VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.9
 * and stays within 1.95 V of VTUNE up to about 1.7 V at fast.
 XCV1 TANKP varp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCV2 TANKN varn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-XMV1 VTUNE varp VTUNE VDD sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34   $ low threshold centres the C-V step in 0.1 to 1.5 V at slow and fast
-XMV2 VTUNE varn VTUNE VDD sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34   $ low threshold centres the C-V step in 0.1 to 1.5 V at slow and fast
+XMV1 VTUNE varp VTUNE VDD sky130_fd_pr__pfet_01v8 w=220 l=1 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34   $ small-signal C-V step near 1.15 V at slow and 1.0 V at fast
+XMV2 VTUNE varn VTUNE VDD sky130_fd_pr__pfet_01v8 w=220 l=1 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34   $ small-signal C-V step near 1.15 V at slow and 1.0 V at fast
 XRV1 varp VSS VSS sky130_fd_pr__res_high_po w=1 l=12   $ gate recovers from the wake step in about 10 ns, corner above 1 MHz keeps its noise low
 XRV2 varn VSS VSS sky130_fd_pr__res_high_po w=1 l=12   $ gate recovers from the wake step in about 10 ns, corner above 1 MHz keeps its noise low
 
 * add the fixed tank cap in both plate orientations
-XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6   $ f_max 2.58 GHz at slow, f_min 2.33 GHz at fast
-XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6   $ f_max 2.58 GHz at slow, f_min 2.33 GHz at fast
+XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6   $ f_max 2.58 GHz at slow, f_min 2.34 GHz at fast
+XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6   $ f_max 2.58 GHz at slow, f_min 2.34 GHz at fast
 
 * buffer the band code
 XBIT0 B0 gate0 bias0 VBANK VBANK_LO VDD VSS satlo_core_bit
