@@ -1,5 +1,6 @@
 * satlo bench harness
-* The deck sets the parameters code (0 to 7), vtune and the PD source.
+* The deck sets the parameters code (0 to 7), vtune and the PD source, and may
+* set code_next and t_code for a live band change.
 
 * supplies
 VDDM vddm 0 {vdd}
@@ -12,9 +13,15 @@ XMR2 irefm nref vddr vddr sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 p
 VIREF irefm iref 0
 
 * band code and tuning through their source impedances
-VB0 b0s 0 {vdd*(code-2*floor(code/2))}
-VB1 b1s 0 {vdd*(floor(code/2)-2*floor(code/4))}
-VB2 b2s 0 {vdd*floor(code/4)}
+* The code moves to code_next at t_code with 100 ps edges. A deck that sets
+* neither parameter keeps its code, because the default step lies past every run.
+.param code_next=0 t_code=1
+VB0 b0s 0 pwl(0 {vdd*(code-2*floor(code/2))} {t_code} {vdd*(code-2*floor(code/2))}
++ {t_code+100p} {vdd*(code_next-2*floor(code_next/2))})
+VB1 b1s 0 pwl(0 {vdd*(floor(code/2)-2*floor(code/4))} {t_code} {vdd*(floor(code/2)-2*floor(code/4))}
++ {t_code+100p} {vdd*(floor(code_next/2)-2*floor(code_next/4))})
+VB2 b2s 0 pwl(0 {vdd*floor(code/4)} {t_code} {vdd*floor(code/4)}
++ {t_code+100p} {vdd*floor(code_next/4)})
 RB0 b0s b0 1k
 RB1 b1s b1 1k
 RB2 b2s b2 1k

@@ -70,12 +70,18 @@ xmwd VTAIL VTAIL wds VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15
 xmwdon wds wakedn VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 
 * bias the band switches
-xmbankon vtop PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbank1 vtop VBANK VSS sky130_fd_pr__res_high_po w=0.35 l=44
-* The last 6 of the 55 um to VSS tap VBANK_LO at about VDD/16 for the on
-* switches; it carries no DC load, and the divider is off in sleep.
-xrbank2 VBANK VBANK_LO VSS sky130_fd_pr__res_high_po w=0.35 l=49
-xrbank3 VBANK_LO VSS VSS sky130_fd_pr__res_high_po w=0.35 l=6
+* The divider is cut above VBANK_LO in sleep, so VBANK rests at VDD and precharges
+* every bank unit there; the tank's common-mode fall at wake then carries the
+* units most of the way down to VBANK. VBANK_LO rests at VSS. In sleep an off
+* switch holds the full supply from channel to gate, the bound at fast.
+xrbank1 VDD VBANK VSS sky130_fd_pr__res_high_po w=1 l=15   $ 150 uA, 2.7 kOhm at VBANK to refill the units after a code change
+xrbank2 VBANK bankfoot VSS sky130_fd_pr__res_high_po w=1 l=17
+xmbankon bankfoot pdb VBANK_LO VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* take up the cut's gate kick at wake, which would lift VBANK above VDD
+xcbankfoot bankfoot VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrbank3 VBANK_LO VSS VSS sky130_fd_pr__res_high_po w=2 l=3.2
+* store the charge that a code change draws, about 3 pC when seven units turn off
+xmcbank VSS VBANK VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=4 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 
 * time the boost and BIAS_OK from IREF
 * Both ramps charge from copies of IREF onto MOS caps and trip at about the reference

@@ -10,16 +10,33 @@ XRR right BIAS VSS sky130_fd_pr__res_high_po w=0.69 l=105
 .ends satlo_core_unit
 
 * drive one bank bit
-.subckt satlo_core_bit B GATE BIAS VBANK VBANK_LO VDD VSS
-XN1 bn B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP1 bn B VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN2 GATE bn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XP2 GATE bn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* source and drain bias runs from VBANK so an off switch never sees VDD, and
-* from VBANK_LO (about VDD/16) so an on switch's gate stays within 1.95 V of
-* its channel at 1.98 V
-XN3 BIAS GATE VBANK_LO VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP3 BIAS GATE VBANK VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt satlo_core_bit B GATE BIAS VBANK VBANK_LO PD SETTLE VDD VSS
+
+* invert the code bit
+XN1 bn B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP1 bn B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* raise the switch gates only when awake and settled
+XP2A gp1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XP2B gp2 SETTLE gp1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XP2C GATE bn gp2 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XN2A GATE bn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ hold GATE at VSS while VBANK falls at wake
+XN2B GATE PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XN2C GATE SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+
+* invert the gate for the pass device
+XN4 gateb GATE VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP4 gateb GATE VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias an on switch at VBANK_LO
+XN3 BIAS GATE VBANK_LO VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ drains 8 unit nodes of bit 2 in about 20 ns
+
+* bias an off switch at VBANK through a transmission gate
+* The PMOS sits in its own n-well on VBANK, because with its body on VDD it has
+* less than its threshold of gate drive at ss, 1.62 V, -40 C. The NMOS half lifts
+* the unit nodes from VBANK_LO after a code change.
+XN5 BIAS gateb VBANK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XP3 BIAS GATE VBANK VBANK sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9   $ wider draws enough channel charge at turn-on to pull BIAS below VSS
 .ends satlo_core_bit
 
 .subckt satlo_core TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VBANK_LO PD SETTLE VDD VSS
@@ -52,9 +69,9 @@ XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=16.4 l=16.4
 
 * buffer the band code
-XBIT0 B0 gate0 bias0 VBANK VBANK_LO VDD VSS satlo_core_bit
-XBIT1 B1 gate1 bias1 VBANK VBANK_LO VDD VSS satlo_core_bit
-XBIT2 B2 gate2 bias2 VBANK VBANK_LO VDD VSS satlo_core_bit
+XBIT0 B0 gate0 bias0 VBANK VBANK_LO PD SETTLE VDD VSS satlo_core_bit
+XBIT1 B1 gate1 bias1 VBANK VBANK_LO PD SETTLE VDD VSS satlo_core_bit
+XBIT2 B2 gate2 bias2 VBANK VBANK_LO PD SETTLE VDD VSS satlo_core_bit
 
 * build the binary bank from repeated units
 XU0 TANKP TANKN gate0 bias0 VSS satlo_core_unit
