@@ -1,13 +1,15 @@
-* made by benches/core_stress.py from cells/satlo.spice and cells/satlo_core.spice, 32 MOS devices
+* made by benches/core_stress.py from cells/satlo.spice and cells/satlo_core.spice, 53 MOS devices
 
 * keep every core device node
-.save v(b0) v(b1) v(b2) v(vddm) v(vtune) v(xdut.tankn)
-.save v(xdut.tankp) v(xdut.vbank) v(xdut.vbank_lo) v(xdut.vtail) v(xdut.xcore.bias0) v(xdut.xcore.bias1)
-.save v(xdut.xcore.bias2) v(xdut.xcore.gate0) v(xdut.xcore.gate1) v(xdut.xcore.gate2) v(xdut.xcore.gaten1) v(xdut.xcore.gaten2)
-.save v(xdut.xcore.tail) v(xdut.xcore.varn) v(xdut.xcore.varp) v(xdut.xcore.xbit0.bn) v(xdut.xcore.xbit1.bn) v(xdut.xcore.xbit2.bn)
-.save v(xdut.xcore.xu0.left) v(xdut.xcore.xu0.right) v(xdut.xcore.xu1a.left) v(xdut.xcore.xu1a.right) v(xdut.xcore.xu1b.left) v(xdut.xcore.xu1b.right)
-.save v(xdut.xcore.xu2a.left) v(xdut.xcore.xu2a.right) v(xdut.xcore.xu2b.left) v(xdut.xcore.xu2b.right) v(xdut.xcore.xu2c.left) v(xdut.xcore.xu2c.right)
-.save v(xdut.xcore.xu2d.left) v(xdut.xcore.xu2d.right)
+.save v(b0) v(b1) v(b2) v(vddm) v(vtune) v(xdut.pd_int)
+.save v(xdut.settle) v(xdut.tankn) v(xdut.tankp) v(xdut.vbank) v(xdut.vbank_lo) v(xdut.vtail)
+.save v(xdut.xcore.bias0) v(xdut.xcore.bias1) v(xdut.xcore.bias2) v(xdut.xcore.gate0) v(xdut.xcore.gate1) v(xdut.xcore.gate2)
+.save v(xdut.xcore.gaten1) v(xdut.xcore.gaten2) v(xdut.xcore.tail) v(xdut.xcore.varn) v(xdut.xcore.varp) v(xdut.xcore.xbit0.bn)
+.save v(xdut.xcore.xbit0.gateb) v(xdut.xcore.xbit0.gp1) v(xdut.xcore.xbit0.gp2) v(xdut.xcore.xbit1.bn) v(xdut.xcore.xbit1.gateb) v(xdut.xcore.xbit1.gp1)
+.save v(xdut.xcore.xbit1.gp2) v(xdut.xcore.xbit2.bn) v(xdut.xcore.xbit2.gateb) v(xdut.xcore.xbit2.gp1) v(xdut.xcore.xbit2.gp2) v(xdut.xcore.xu0.left)
+.save v(xdut.xcore.xu0.right) v(xdut.xcore.xu1a.left) v(xdut.xcore.xu1a.right) v(xdut.xcore.xu1b.left) v(xdut.xcore.xu1b.right) v(xdut.xcore.xu2a.left)
+.save v(xdut.xcore.xu2a.right) v(xdut.xcore.xu2b.left) v(xdut.xcore.xu2b.right) v(xdut.xcore.xu2c.left) v(xdut.xcore.xu2c.right) v(xdut.xcore.xu2d.left)
+.save v(xdut.xcore.xu2d.right)
 
 .control
 * find each device's worst terminal pair over the run
@@ -192,46 +194,172 @@ end
 echo "vdev xdut.xcore.xbit0.xp1 $&vdev_device V"
 
 let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.bn)))
+let vdev_now = vecmax(abs(v(xdut.pd_int) - v(vddm)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit0.xn2:gate-source
+  set vdev_where = xdut.xcore.xbit0.xp2a:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.pd_int) - v(xdut.xcore.xbit0.gp1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xp2a:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.gp1) - v(vddm)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xp2a:drain-source
+end
+echo "vdev xdut.xcore.xbit0.xp2a $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit0.gp1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xp2b:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit0.gp2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xp2b:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.gp2) - v(xdut.xcore.xbit0.gp1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xp2b:drain-source
+end
+echo "vdev xdut.xcore.xbit0.xp2b $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.bn) - v(xdut.xcore.xbit0.gp2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xp2c:gate-source
 end
 let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.bn) - v(xdut.xcore.gate0)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit0.xn2:gate-drain
+  set vdev_where = xdut.xcore.xbit0.xp2c:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.gate0) - v(xdut.xcore.xbit0.gp2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xp2c:drain-source
+end
+echo "vdev xdut.xcore.xbit0.xp2c $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.bn)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xn2a:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.bn) - v(xdut.xcore.gate0)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xn2a:gate-drain
 end
 let vdev_now = vecmax(abs(v(xdut.xcore.gate0)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit0.xn2:drain-source
+  set vdev_where = xdut.xcore.xbit0.xn2a:drain-source
 end
-echo "vdev xdut.xcore.xbit0.xn2 $&vdev_device V"
+echo "vdev xdut.xcore.xbit0.xn2a $&vdev_device V"
 
 let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.bn) - v(vddm)))
+let vdev_now = vecmax(abs(v(xdut.pd_int)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit0.xp2:gate-source
+  set vdev_where = xdut.xcore.xbit0.xn2b:gate-source
 end
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.bn) - v(xdut.xcore.gate0)))
+let vdev_now = vecmax(abs(v(xdut.pd_int) - v(xdut.xcore.gate0)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit0.xp2:gate-drain
+  set vdev_where = xdut.xcore.xbit0.xn2b:gate-drain
 end
+let vdev_now = vecmax(abs(v(xdut.xcore.gate0)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xn2b:drain-source
+end
+echo "vdev xdut.xcore.xbit0.xn2b $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.settle)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xn2c:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.gate0)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xn2c:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.gate0)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xn2c:drain-source
+end
+echo "vdev xdut.xcore.xbit0.xn2c $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.xcore.gate0)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xn4:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.gate0) - v(xdut.xcore.xbit0.gateb)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xn4:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.gateb)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xn4:drain-source
+end
+echo "vdev xdut.xcore.xbit0.xn4 $&vdev_device V"
+
+let vdev_device = 0
 let vdev_now = vecmax(abs(v(xdut.xcore.gate0) - v(vddm)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit0.xp2:drain-source
+  set vdev_where = xdut.xcore.xbit0.xp4:gate-source
 end
-echo "vdev xdut.xcore.xbit0.xp2 $&vdev_device V"
+let vdev_now = vecmax(abs(v(xdut.xcore.gate0) - v(xdut.xcore.xbit0.gateb)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xp4:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.gateb) - v(vddm)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xp4:drain-source
+end
+echo "vdev xdut.xcore.xbit0.xp4 $&vdev_device V"
 
 let vdev_device = 0
 let vdev_now = vecmax(abs(v(xdut.xcore.gate0) - v(xdut.vbank_lo)))
@@ -253,6 +381,27 @@ if vdev_now > vdev_worst
   set vdev_where = xdut.xcore.xbit0.xn3:drain-source
 end
 echo "vdev xdut.xcore.xbit0.xn3 $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.gateb) - v(xdut.vbank)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xn5:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.gateb) - v(xdut.xcore.bias0)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xn5:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.bias0) - v(xdut.vbank)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit0.xn5:drain-source
+end
+echo "vdev xdut.xcore.xbit0.xn5 $&vdev_device V"
 
 let vdev_device = 0
 let vdev_now = vecmax(abs(v(xdut.xcore.gate0) - v(xdut.vbank)))
@@ -318,46 +467,172 @@ end
 echo "vdev xdut.xcore.xbit1.xp1 $&vdev_device V"
 
 let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.bn)))
+let vdev_now = vecmax(abs(v(xdut.pd_int) - v(vddm)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit1.xn2:gate-source
+  set vdev_where = xdut.xcore.xbit1.xp2a:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.pd_int) - v(xdut.xcore.xbit1.gp1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xp2a:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.gp1) - v(vddm)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xp2a:drain-source
+end
+echo "vdev xdut.xcore.xbit1.xp2a $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit1.gp1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xp2b:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit1.gp2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xp2b:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.gp2) - v(xdut.xcore.xbit1.gp1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xp2b:drain-source
+end
+echo "vdev xdut.xcore.xbit1.xp2b $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.bn) - v(xdut.xcore.xbit1.gp2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xp2c:gate-source
 end
 let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.bn) - v(xdut.xcore.gate1)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit1.xn2:gate-drain
+  set vdev_where = xdut.xcore.xbit1.xp2c:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.gate1) - v(xdut.xcore.xbit1.gp2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xp2c:drain-source
+end
+echo "vdev xdut.xcore.xbit1.xp2c $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.bn)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xn2a:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.bn) - v(xdut.xcore.gate1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xn2a:gate-drain
 end
 let vdev_now = vecmax(abs(v(xdut.xcore.gate1)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit1.xn2:drain-source
+  set vdev_where = xdut.xcore.xbit1.xn2a:drain-source
 end
-echo "vdev xdut.xcore.xbit1.xn2 $&vdev_device V"
+echo "vdev xdut.xcore.xbit1.xn2a $&vdev_device V"
 
 let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.bn) - v(vddm)))
+let vdev_now = vecmax(abs(v(xdut.pd_int)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit1.xp2:gate-source
+  set vdev_where = xdut.xcore.xbit1.xn2b:gate-source
 end
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.bn) - v(xdut.xcore.gate1)))
+let vdev_now = vecmax(abs(v(xdut.pd_int) - v(xdut.xcore.gate1)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit1.xp2:gate-drain
+  set vdev_where = xdut.xcore.xbit1.xn2b:gate-drain
 end
+let vdev_now = vecmax(abs(v(xdut.xcore.gate1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xn2b:drain-source
+end
+echo "vdev xdut.xcore.xbit1.xn2b $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.settle)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xn2c:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.gate1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xn2c:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.gate1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xn2c:drain-source
+end
+echo "vdev xdut.xcore.xbit1.xn2c $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.xcore.gate1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xn4:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.gate1) - v(xdut.xcore.xbit1.gateb)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xn4:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.gateb)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xn4:drain-source
+end
+echo "vdev xdut.xcore.xbit1.xn4 $&vdev_device V"
+
+let vdev_device = 0
 let vdev_now = vecmax(abs(v(xdut.xcore.gate1) - v(vddm)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit1.xp2:drain-source
+  set vdev_where = xdut.xcore.xbit1.xp4:gate-source
 end
-echo "vdev xdut.xcore.xbit1.xp2 $&vdev_device V"
+let vdev_now = vecmax(abs(v(xdut.xcore.gate1) - v(xdut.xcore.xbit1.gateb)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xp4:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.gateb) - v(vddm)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xp4:drain-source
+end
+echo "vdev xdut.xcore.xbit1.xp4 $&vdev_device V"
 
 let vdev_device = 0
 let vdev_now = vecmax(abs(v(xdut.xcore.gate1) - v(xdut.vbank_lo)))
@@ -379,6 +654,27 @@ if vdev_now > vdev_worst
   set vdev_where = xdut.xcore.xbit1.xn3:drain-source
 end
 echo "vdev xdut.xcore.xbit1.xn3 $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.gateb) - v(xdut.vbank)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xn5:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.gateb) - v(xdut.xcore.bias1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xn5:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.bias1) - v(xdut.vbank)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit1.xn5:drain-source
+end
+echo "vdev xdut.xcore.xbit1.xn5 $&vdev_device V"
 
 let vdev_device = 0
 let vdev_now = vecmax(abs(v(xdut.xcore.gate1) - v(xdut.vbank)))
@@ -444,46 +740,172 @@ end
 echo "vdev xdut.xcore.xbit2.xp1 $&vdev_device V"
 
 let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.bn)))
+let vdev_now = vecmax(abs(v(xdut.pd_int) - v(vddm)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit2.xn2:gate-source
+  set vdev_where = xdut.xcore.xbit2.xp2a:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.pd_int) - v(xdut.xcore.xbit2.gp1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xp2a:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.gp1) - v(vddm)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xp2a:drain-source
+end
+echo "vdev xdut.xcore.xbit2.xp2a $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit2.gp1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xp2b:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit2.gp2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xp2b:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.gp2) - v(xdut.xcore.xbit2.gp1)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xp2b:drain-source
+end
+echo "vdev xdut.xcore.xbit2.xp2b $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.bn) - v(xdut.xcore.xbit2.gp2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xp2c:gate-source
 end
 let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.bn) - v(xdut.xcore.gate2)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit2.xn2:gate-drain
+  set vdev_where = xdut.xcore.xbit2.xp2c:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.gate2) - v(xdut.xcore.xbit2.gp2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xp2c:drain-source
+end
+echo "vdev xdut.xcore.xbit2.xp2c $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.bn)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xn2a:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.bn) - v(xdut.xcore.gate2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xn2a:gate-drain
 end
 let vdev_now = vecmax(abs(v(xdut.xcore.gate2)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit2.xn2:drain-source
+  set vdev_where = xdut.xcore.xbit2.xn2a:drain-source
 end
-echo "vdev xdut.xcore.xbit2.xn2 $&vdev_device V"
+echo "vdev xdut.xcore.xbit2.xn2a $&vdev_device V"
 
 let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.bn) - v(vddm)))
+let vdev_now = vecmax(abs(v(xdut.pd_int)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit2.xp2:gate-source
+  set vdev_where = xdut.xcore.xbit2.xn2b:gate-source
 end
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.bn) - v(xdut.xcore.gate2)))
+let vdev_now = vecmax(abs(v(xdut.pd_int) - v(xdut.xcore.gate2)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit2.xp2:gate-drain
+  set vdev_where = xdut.xcore.xbit2.xn2b:gate-drain
 end
+let vdev_now = vecmax(abs(v(xdut.xcore.gate2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xn2b:drain-source
+end
+echo "vdev xdut.xcore.xbit2.xn2b $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.settle)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xn2c:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.gate2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xn2c:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.gate2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xn2c:drain-source
+end
+echo "vdev xdut.xcore.xbit2.xn2c $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.xcore.gate2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xn4:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.gate2) - v(xdut.xcore.xbit2.gateb)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xn4:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.gateb)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xn4:drain-source
+end
+echo "vdev xdut.xcore.xbit2.xn4 $&vdev_device V"
+
+let vdev_device = 0
 let vdev_now = vecmax(abs(v(xdut.xcore.gate2) - v(vddm)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit2.xp2:drain-source
+  set vdev_where = xdut.xcore.xbit2.xp4:gate-source
 end
-echo "vdev xdut.xcore.xbit2.xp2 $&vdev_device V"
+let vdev_now = vecmax(abs(v(xdut.xcore.gate2) - v(xdut.xcore.xbit2.gateb)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xp4:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.gateb) - v(vddm)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xp4:drain-source
+end
+echo "vdev xdut.xcore.xbit2.xp4 $&vdev_device V"
 
 let vdev_device = 0
 let vdev_now = vecmax(abs(v(xdut.xcore.gate2) - v(xdut.vbank_lo)))
@@ -505,6 +927,27 @@ if vdev_now > vdev_worst
   set vdev_where = xdut.xcore.xbit2.xn3:drain-source
 end
 echo "vdev xdut.xcore.xbit2.xn3 $&vdev_device V"
+
+let vdev_device = 0
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.gateb) - v(xdut.vbank)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xn5:gate-source
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.gateb) - v(xdut.xcore.bias2)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xn5:gate-drain
+end
+let vdev_now = vecmax(abs(v(xdut.xcore.bias2) - v(xdut.vbank)))
+let vdev_device = max(vdev_device, vdev_now)
+if vdev_now > vdev_worst
+  let vdev_worst = vdev_now
+  set vdev_where = xdut.xcore.xbit2.xn5:drain-source
+end
+echo "vdev xdut.xcore.xbit2.xn5 $&vdev_device V"
 
 let vdev_device = 0
 let vdev_now = vecmax(abs(v(xdut.xcore.gate2) - v(xdut.vbank)))
