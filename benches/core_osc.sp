@@ -4,7 +4,7 @@
 VSUP vdd 0 {vdd}
 
 * place the core on its inductor
-XCORE tankp tankn vtune b0 b1 b2 vtail vgn vbank vbanklo 0 0 vdd 0 satlo_core
+XCORE tankp tankn vtune b0 b1 b2 vtail vgn vbank vbanklo 0 vdd 0 satlo_core
 XIND tankp tankn 0 satlo_ind
 
 * load with wiring and buffer and detector inputs

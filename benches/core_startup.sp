@@ -4,7 +4,7 @@
 VSUP vdd 0 {vdd}
 
 * set code 7 and VTUNE 1.5 V
-XCORE tankp tankn vtune b0 b1 b2 vtail vgn vbank vbanklo 0 0 vdd 0 satlo_core
+XCORE tankp tankn vtune b0 b1 b2 vtail vgn vbank vbanklo 0 vdd 0 satlo_core
 VB0 b0src 0 {vdd}
 VB1 b1src 0 {vdd}
 VB2 b2src 0 {vdd}

@@ -1,15 +1,14 @@
-* made by benches/core_stress.py from cells/satlo.spice and cells/satlo_core.spice, 53 MOS devices
+* made by benches/core_stress.py from cells/satlo.spice and cells/satlo_core.spice, 47 MOS devices
 
 * keep every core device node
-.save v(b0) v(b1) v(b2) v(vddm) v(vtune) v(xdut.pd_int)
-.save v(xdut.settle) v(xdut.tankn) v(xdut.tankp) v(xdut.vbank) v(xdut.vbank_lo) v(xdut.vtail)
-.save v(xdut.xcore.bias0) v(xdut.xcore.bias1) v(xdut.xcore.bias2) v(xdut.xcore.gate0) v(xdut.xcore.gate1) v(xdut.xcore.gate2)
-.save v(xdut.xcore.gaten1) v(xdut.xcore.gaten2) v(xdut.xcore.tail) v(xdut.xcore.varn) v(xdut.xcore.varp) v(xdut.xcore.xbit0.bn)
-.save v(xdut.xcore.xbit0.gateb) v(xdut.xcore.xbit0.gp1) v(xdut.xcore.xbit0.gp2) v(xdut.xcore.xbit1.bn) v(xdut.xcore.xbit1.gateb) v(xdut.xcore.xbit1.gp1)
-.save v(xdut.xcore.xbit1.gp2) v(xdut.xcore.xbit2.bn) v(xdut.xcore.xbit2.gateb) v(xdut.xcore.xbit2.gp1) v(xdut.xcore.xbit2.gp2) v(xdut.xcore.xu0.left)
-.save v(xdut.xcore.xu0.right) v(xdut.xcore.xu1a.left) v(xdut.xcore.xu1a.right) v(xdut.xcore.xu1b.left) v(xdut.xcore.xu1b.right) v(xdut.xcore.xu2a.left)
-.save v(xdut.xcore.xu2a.right) v(xdut.xcore.xu2b.left) v(xdut.xcore.xu2b.right) v(xdut.xcore.xu2c.left) v(xdut.xcore.xu2c.right) v(xdut.xcore.xu2d.left)
-.save v(xdut.xcore.xu2d.right)
+.save v(b0) v(b1) v(b2) v(vddm) v(vtune) v(xdut.settle)
+.save v(xdut.tankn) v(xdut.tankp) v(xdut.vbank) v(xdut.vbank_lo) v(xdut.vtail) v(xdut.xcore.bias0)
+.save v(xdut.xcore.bias1) v(xdut.xcore.bias2) v(xdut.xcore.gate0) v(xdut.xcore.gate1) v(xdut.xcore.gate2) v(xdut.xcore.gaten1)
+.save v(xdut.xcore.gaten2) v(xdut.xcore.tail) v(xdut.xcore.varn) v(xdut.xcore.varp) v(xdut.xcore.xbit0.bn) v(xdut.xcore.xbit0.gateb)
+.save v(xdut.xcore.xbit0.gp) v(xdut.xcore.xbit1.bn) v(xdut.xcore.xbit1.gateb) v(xdut.xcore.xbit1.gp) v(xdut.xcore.xbit2.bn) v(xdut.xcore.xbit2.gateb)
+.save v(xdut.xcore.xbit2.gp) v(xdut.xcore.xu0.left) v(xdut.xcore.xu0.right) v(xdut.xcore.xu1a.left) v(xdut.xcore.xu1a.right) v(xdut.xcore.xu1b.left)
+.save v(xdut.xcore.xu1b.right) v(xdut.xcore.xu2a.left) v(xdut.xcore.xu2a.right) v(xdut.xcore.xu2b.left) v(xdut.xcore.xu2b.right) v(xdut.xcore.xu2c.left)
+.save v(xdut.xcore.xu2c.right) v(xdut.xcore.xu2d.left) v(xdut.xcore.xu2d.right)
 
 .control
 * find each device's worst terminal pair over the run
@@ -194,40 +193,19 @@ end
 echo "vdev xdut.xcore.xbit0.xp1 $&vdev_device V"
 
 let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.pd_int) - v(vddm)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit0.xp2a:gate-source
-end
-let vdev_now = vecmax(abs(v(xdut.pd_int) - v(xdut.xcore.xbit0.gp1)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit0.xp2a:gate-drain
-end
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.gp1) - v(vddm)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit0.xp2a:drain-source
-end
-echo "vdev xdut.xcore.xbit0.xp2a $&vdev_device V"
-
-let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit0.gp1)))
+let vdev_now = vecmax(abs(v(xdut.settle) - v(vddm)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
   set vdev_where = xdut.xcore.xbit0.xp2b:gate-source
 end
-let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit0.gp2)))
+let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit0.gp)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
   set vdev_where = xdut.xcore.xbit0.xp2b:gate-drain
 end
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.gp2) - v(xdut.xcore.xbit0.gp1)))
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.gp) - v(vddm)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
@@ -236,7 +214,7 @@ end
 echo "vdev xdut.xcore.xbit0.xp2b $&vdev_device V"
 
 let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.bn) - v(xdut.xcore.xbit0.gp2)))
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit0.bn) - v(xdut.xcore.xbit0.gp)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
@@ -248,7 +226,7 @@ if vdev_now > vdev_worst
   let vdev_worst = vdev_now
   set vdev_where = xdut.xcore.xbit0.xp2c:gate-drain
 end
-let vdev_now = vecmax(abs(v(xdut.xcore.gate0) - v(xdut.xcore.xbit0.gp2)))
+let vdev_now = vecmax(abs(v(xdut.xcore.gate0) - v(xdut.xcore.xbit0.gp)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
@@ -276,27 +254,6 @@ if vdev_now > vdev_worst
   set vdev_where = xdut.xcore.xbit0.xn2a:drain-source
 end
 echo "vdev xdut.xcore.xbit0.xn2a $&vdev_device V"
-
-let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.pd_int)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit0.xn2b:gate-source
-end
-let vdev_now = vecmax(abs(v(xdut.pd_int) - v(xdut.xcore.gate0)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit0.xn2b:gate-drain
-end
-let vdev_now = vecmax(abs(v(xdut.xcore.gate0)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit0.xn2b:drain-source
-end
-echo "vdev xdut.xcore.xbit0.xn2b $&vdev_device V"
 
 let vdev_device = 0
 let vdev_now = vecmax(abs(v(xdut.settle)))
@@ -467,40 +424,19 @@ end
 echo "vdev xdut.xcore.xbit1.xp1 $&vdev_device V"
 
 let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.pd_int) - v(vddm)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit1.xp2a:gate-source
-end
-let vdev_now = vecmax(abs(v(xdut.pd_int) - v(xdut.xcore.xbit1.gp1)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit1.xp2a:gate-drain
-end
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.gp1) - v(vddm)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit1.xp2a:drain-source
-end
-echo "vdev xdut.xcore.xbit1.xp2a $&vdev_device V"
-
-let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit1.gp1)))
+let vdev_now = vecmax(abs(v(xdut.settle) - v(vddm)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
   set vdev_where = xdut.xcore.xbit1.xp2b:gate-source
 end
-let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit1.gp2)))
+let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit1.gp)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
   set vdev_where = xdut.xcore.xbit1.xp2b:gate-drain
 end
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.gp2) - v(xdut.xcore.xbit1.gp1)))
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.gp) - v(vddm)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
@@ -509,7 +445,7 @@ end
 echo "vdev xdut.xcore.xbit1.xp2b $&vdev_device V"
 
 let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.bn) - v(xdut.xcore.xbit1.gp2)))
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit1.bn) - v(xdut.xcore.xbit1.gp)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
@@ -521,7 +457,7 @@ if vdev_now > vdev_worst
   let vdev_worst = vdev_now
   set vdev_where = xdut.xcore.xbit1.xp2c:gate-drain
 end
-let vdev_now = vecmax(abs(v(xdut.xcore.gate1) - v(xdut.xcore.xbit1.gp2)))
+let vdev_now = vecmax(abs(v(xdut.xcore.gate1) - v(xdut.xcore.xbit1.gp)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
@@ -549,27 +485,6 @@ if vdev_now > vdev_worst
   set vdev_where = xdut.xcore.xbit1.xn2a:drain-source
 end
 echo "vdev xdut.xcore.xbit1.xn2a $&vdev_device V"
-
-let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.pd_int)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit1.xn2b:gate-source
-end
-let vdev_now = vecmax(abs(v(xdut.pd_int) - v(xdut.xcore.gate1)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit1.xn2b:gate-drain
-end
-let vdev_now = vecmax(abs(v(xdut.xcore.gate1)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit1.xn2b:drain-source
-end
-echo "vdev xdut.xcore.xbit1.xn2b $&vdev_device V"
 
 let vdev_device = 0
 let vdev_now = vecmax(abs(v(xdut.settle)))
@@ -740,40 +655,19 @@ end
 echo "vdev xdut.xcore.xbit2.xp1 $&vdev_device V"
 
 let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.pd_int) - v(vddm)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit2.xp2a:gate-source
-end
-let vdev_now = vecmax(abs(v(xdut.pd_int) - v(xdut.xcore.xbit2.gp1)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit2.xp2a:gate-drain
-end
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.gp1) - v(vddm)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit2.xp2a:drain-source
-end
-echo "vdev xdut.xcore.xbit2.xp2a $&vdev_device V"
-
-let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit2.gp1)))
+let vdev_now = vecmax(abs(v(xdut.settle) - v(vddm)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
   set vdev_where = xdut.xcore.xbit2.xp2b:gate-source
 end
-let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit2.gp2)))
+let vdev_now = vecmax(abs(v(xdut.settle) - v(xdut.xcore.xbit2.gp)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
   set vdev_where = xdut.xcore.xbit2.xp2b:gate-drain
 end
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.gp2) - v(xdut.xcore.xbit2.gp1)))
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.gp) - v(vddm)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
@@ -782,7 +676,7 @@ end
 echo "vdev xdut.xcore.xbit2.xp2b $&vdev_device V"
 
 let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.bn) - v(xdut.xcore.xbit2.gp2)))
+let vdev_now = vecmax(abs(v(xdut.xcore.xbit2.bn) - v(xdut.xcore.xbit2.gp)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
@@ -794,7 +688,7 @@ if vdev_now > vdev_worst
   let vdev_worst = vdev_now
   set vdev_where = xdut.xcore.xbit2.xp2c:gate-drain
 end
-let vdev_now = vecmax(abs(v(xdut.xcore.gate2) - v(xdut.xcore.xbit2.gp2)))
+let vdev_now = vecmax(abs(v(xdut.xcore.gate2) - v(xdut.xcore.xbit2.gp)))
 let vdev_device = max(vdev_device, vdev_now)
 if vdev_now > vdev_worst
   let vdev_worst = vdev_now
@@ -822,27 +716,6 @@ if vdev_now > vdev_worst
   set vdev_where = xdut.xcore.xbit2.xn2a:drain-source
 end
 echo "vdev xdut.xcore.xbit2.xn2a $&vdev_device V"
-
-let vdev_device = 0
-let vdev_now = vecmax(abs(v(xdut.pd_int)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit2.xn2b:gate-source
-end
-let vdev_now = vecmax(abs(v(xdut.pd_int) - v(xdut.xcore.gate2)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit2.xn2b:gate-drain
-end
-let vdev_now = vecmax(abs(v(xdut.xcore.gate2)))
-let vdev_device = max(vdev_device, vdev_now)
-if vdev_now > vdev_worst
-  let vdev_worst = vdev_now
-  set vdev_where = xdut.xcore.xbit2.xn2b:drain-source
-end
-echo "vdev xdut.xcore.xbit2.xn2b $&vdev_device V"
 
 let vdev_device = 0
 let vdev_now = vecmax(abs(v(xdut.settle)))

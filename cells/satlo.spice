@@ -7,7 +7,7 @@
 xind COILP COILN VSS satlo_ind
 rwcp COILP TANKP 0.25
 rwcn COILN TANKN 0.25
-xcore TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VBANK_LO PD_INT SETTLE VDD VSS satlo_core
+xcore TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VBANK_LO SETTLE VDD VSS satlo_core
 
 * bias and control
 xbias IREF PD READY_INT VTAIL VGN VBANK VBANK_LO BIAS_OK PD_INT SETTLE IB_DET IB_CMP VDD VSS satlo_bias

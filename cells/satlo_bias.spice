@@ -154,9 +154,13 @@ xmok4 BIAS_OK t2s VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=
 
 * hold the core's coupled nodes until BIAS_OK
 * SETTLE is high in sleep and through the wake until the tail current is within
-* 2% of final, which is when the tank common mode has finished its step.
+* 2% of final, which is when the tank common mode has finished its step. The
+* driver is weak and SETTLE carries a MOS cap, because the bit drivers' gate
+* pairs couple their edges back onto SETTLE and a stiff driver's own input edge
+* lifted it 75 mV over VDD at fast.
 xmstp SETTLE BIAS_OK VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmstn SETTLE BIAS_OK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmstcap VSS SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 
 * flag READY_INT and BIAS_OK both high
 xmrk1 rdyokn READY_INT rk_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -10,18 +10,19 @@ XRR right BIAS VSS sky130_fd_pr__res_high_po w=0.69 l=105
 .ends satlo_core_unit
 
 * drive one bank bit
-.subckt satlo_core_bit B GATE BIAS VBANK VBANK_LO PD SETTLE VDD VSS
+.subckt satlo_core_bit B GATE BIAS VBANK VBANK_LO SETTLE VDD VSS
 
 * invert the code bit
-XN1 bn B VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP1 bn B VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The inverter is sized to hold bn when GATE falls on a PD pulse, because the
+* gate pair below couples that edge into bn.
+XN1 bn B VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 bn B VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* raise the switch gates only when awake and settled
-XP2A gp1 PD VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XP2B gp2 SETTLE gp1 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XP2C GATE bn gp2 VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+* raise the switch gates only once settled
+* SETTLE is high in sleep as well, so it alone keeps every switch off there.
+XP2B gp SETTLE VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+XP2C GATE bn gp VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 XN2A GATE bn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16   $ hold GATE at VSS while VBANK falls at wake
-XN2B GATE PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XN2C GATE SETTLE VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * invert the gate for the pass device
@@ -39,7 +40,7 @@ XN5 BIAS gateb VBANK VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16
 XP3 BIAS GATE VBANK VBANK sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9   $ wider draws enough channel charge at turn-on to pull BIAS below VSS
 .ends satlo_core_bit
 
-.subckt satlo_core TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VBANK_LO PD SETTLE VDD VSS
+.subckt satlo_core TANKP TANKN VTUNE B0 B1 B2 VTAIL VGN VBANK VBANK_LO SETTLE VDD VSS
 
 * cross-couple the pmos pair
 XMP1 TANKP TANKN VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.2
@@ -73,9 +74,9 @@ XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6   $ f_max 2.58 GHz at 
 XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6   $ f_max 2.58 GHz at slow, f_min 2.34 GHz at fast
 
 * buffer the band code
-XBIT0 B0 gate0 bias0 VBANK VBANK_LO PD SETTLE VDD VSS satlo_core_bit
-XBIT1 B1 gate1 bias1 VBANK VBANK_LO PD SETTLE VDD VSS satlo_core_bit
-XBIT2 B2 gate2 bias2 VBANK VBANK_LO PD SETTLE VDD VSS satlo_core_bit
+XBIT0 B0 gate0 bias0 VBANK VBANK_LO SETTLE VDD VSS satlo_core_bit
+XBIT1 B1 gate1 bias1 VBANK VBANK_LO SETTLE VDD VSS satlo_core_bit
+XBIT2 B2 gate2 bias2 VBANK VBANK_LO SETTLE VDD VSS satlo_core_bit
 
 * build the binary bank from repeated units
 XU0 TANKP TANKN gate0 bias0 VSS satlo_core_unit
