@@ -6,7 +6,6 @@ Writes doc/tuning.png and doc/wake.png from build/signoff/satlo/spec, which
 
 import argparse
 import os
-import re
 import sys
 
 import matplotlib
@@ -15,24 +14,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import tuning_measure  # noqa: E402
 import wake_measure  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
 COLOURS = ("tab:blue", "tab:orange", "tab:green")
-BAND = re.compile(r"^band(\d)_(low|high)_ghz = ([0-9.eE+-]+)$")
-
-
-def read_bands(path):
-    bands = {}
-    with open(path) as handle:
-        for line in handle:
-            match = BAND.match(line.strip())
-            if match:
-                code, end, value = int(match[1]), match[2], float(match[3])
-                bands.setdefault(code, {})[end] = value
-    if sorted(bands) != list(range(8)):
-        raise SystemExit(f"{path}: expected bands 0 to 7, found {sorted(bands)}")
-    return bands
 
 
 def finish(figure, axes, xlabel, ylabel, output):
@@ -46,17 +32,17 @@ def finish(figure, axes, xlabel, ylabel, output):
 
 def plot_tuning(spec, output):
     figure, axes = plt.subplots(figsize=(6, 3.5))
-    for offset, corner, colour in zip((-0.2, 0.0, 0.2), CORNERS, COLOURS):
-        path = os.path.join(spec, "tuning", corner, "post.log")
+    for corner, colour in zip(CORNERS, COLOURS):
+        path = os.path.join(spec, "tuning", corner, "run.log")
         print(f"plot_curves: reading {path}")
-        bands = read_bands(path)
-        codes = [code + offset for code in range(8)]
-        lows = [bands[code]["low"] for code in range(8)]
-        highs = [bands[code]["high"] for code in range(8)]
-        axes.vlines(codes, lows, highs, linewidth=5, color=colour, label=corner)
-    axes.axhline(2.38, color="grey", linestyle="--", linewidth=0.8)
-    axes.axhline(2.52, color="grey", linestyle="--", linewidth=0.8)
-    finish(figure, axes, "band code (each bar spans VTUNE 1.5 to 0.1 V)", "frequency (GHz)", output)
+        points = tuning_measure.read_points(path)
+        for code, style in zip(tuning_measure.SWEPT_CODES, ("-", "--")):
+            frequencies = [f / 1e9 for f in tuning_measure.sweep(points, code)]
+            axes.plot(tuning_measure.SWEEP, frequencies, style, marker=".", color=colour,
+                      label=f"code {code}, {corner}")
+    axes.axhline(2.38, color="grey", linestyle=":", linewidth=0.8)
+    axes.axhline(2.52, color="grey", linestyle=":", linewidth=0.8)
+    finish(figure, axes, "VTUNE (V)", "frequency (GHz)", output)
 
 
 def plot_wake(spec, output):
