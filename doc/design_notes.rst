@@ -64,6 +64,124 @@ is nearly twice the 1.2 Vpp target, because the tank's parallel resistance
 device voltage at fast is an on bank switch, whose gate sits at VDD over a source
 and drain at VSS, plus the little swing that reaches its channel.
 
+Varactor gate bias
+------------------
+
+The varactor gates are biased at VSS through 12 squares of res_high_po. VSS is
+the quietest node in the macro and the lowest bias there is, and any higher bias
+(VBANK_LO, for example) would move the C-V step further up at slow and would put
+that node's noise on both varactors in common mode. With the gate at VSS the
+small-signal step of pfet_01v8 lies at about 1.15 V at slow and 1.0 V at fast, so
+the curve is nearly flat below about 0.6 V at slow, where K_VCO falls to a few
+MHz/V. The gate swings up to about 0.28 V below VSS at fast, which sets VTUNE's
+absolute maximum at 1.65 V: the ``wake_rails`` bench at VTUNE 1.65 V in the CI
+run of commit 07ceb26 gives a largest varactor voltage of 1.851 V at
+slow, 1.902 V at tt and 1.929 V at fast, and at VTUNE 1.98 V it gives 2.256 V at
+fast.
+
+Time steps
+----------
+
+Each long transient was run once at its step and once at half that step. The
+wake decks and the tuning sweep run at the largest step that moves no printed
+figure by more than 1%. The band change runs at 5 ps, where its frequencies
+move 0.04%, but its settling time does not converge at any affordable step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner, commit
+     - Step and half step
+     - Largest change
+   * - wake_alt, slow, 7d6b46f
+     - 20 ps with 100 ps noise steps, against 10 ps with 50 ps noise steps
+     - t_wake_ns 0.13%, swing_at_ready_vpp 0.19%, settled_swing_vpp 0.21%,
+       vdev_margin_mv 1.4% of the margin (2.4 mV on 2.13 V), of which the
+       solver step alone gives 0.4%; a 40 ps step moved the margin 1.5%
+   * - tuning, slow, 4d1b870 (low-threshold cut)
+     - 5 ps against 2.5 ps
+     - frequencies 0.04%, K_VCO 0.6% except the smallest figure, which is near
+       zero and moved 0.1 MHz/V; at 10 ps the frequencies moved 0.17%
+   * - band_change, fast, earlier bank variant
+     - 5 ps against 2.5 ps
+     - static frequencies 0.04%; the settling time is read where a slow tail of
+       about 0.1% crosses the band, and it moved from 25.2 to 18.6 ns, so it does
+       not converge at any affordable step
+
+The wake noise source steps every 100 ps and is scaled up by the sinc of its
+step at 2.45 GHz, so that its one-sided density across the tank band stays that
+of the ``.noise`` run. A 10 or 20 ps noise step forced about four solver steps
+for each noise step (55,000 points over 250 ns), against about 20,000 now.
+
+CI time
+-------
+
+The table below comes from the clean-clone ``.ci/run`` of commit 07ceb26 on an
+8-core machine, which took 606 s of wall time. It was written by
+``python3 doc/cpu_table.py`` from that run's ``build/signoff/satlo`` folder, and
+it gives each single-threaded ngspice run's time from its deck being written to
+its log's last write, which with no more runs than cores is its CPU time. The
+shell's own count for the whole of ``.ci/run`` was 51.0 CPU-minutes of user time
+and 0.3 of system time, against the 180 CPU-minute budget. The longest run is a
+tuning corner at 5.7 minutes, against the 15-minute limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Longest run (s)
+     - All runs (min)
+   * - faults/nmos_coupling_same_side/run/spec/startup
+     - 3
+     - 0
+     - 0.0
+   * - spec/band_change
+     - 2
+     - 297
+     - 9.4
+   * - spec/buffer_loop
+     - 3
+     - 0
+     - 0.0
+   * - spec/clock
+     - 5
+     - 22
+     - 1.7
+   * - spec/sleep
+     - 1
+     - 1
+     - 0.0
+   * - spec/startup
+     - 3
+     - 1
+     - 0.0
+   * - spec/tuning
+     - 3
+     - 339
+     - 16.4
+   * - spec/wake
+     - 30
+     - 36
+     - 15.0
+   * - spec/wake_alt
+     - 3
+     - 30
+     - 1.4
+   * - spec/wake_pulse
+     - 3
+     - 97
+     - 4.6
+   * - spec/wake_rails
+     - 5
+     - 33
+     - 2.4
+   * - total
+     - 61
+     -
+     - 51.1
+
+
 Design failures
 ---------------
 
@@ -89,6 +207,104 @@ Gaps between bands at slow
 Tank common mode too low at slow
    With a 120 um PMOS pair the tank sat at 0.48 V at ss, -40 C and 1.62 V, which
    left the NMOS pair too little V_DS. The pair was widened to 200 um.
+
+Tuning not monotonic
+   With the varactor n-wells on VTUNE beside source and drain, the gate swung
+   into accumulation at low VTUNE, and code 0 at slow rose from 2.586 GHz at
+   0.1 V to 2.662 GHz at 0.7 V before it fell to 2.486 GHz at 1.5 V. The
+   varactors are now in inversion, with the n-well on VDD, source and drain on
+   VTUNE and the gate AC-coupled from the tank and biased at VSS. The gate can
+   no longer rise to the well, so the C-V curve has one slope.
+
+Inversion-mode span too large
+   The figures of this and the next two entries come from the tuning bench and
+   scratch wake runs made while commit 4d1b870 was designed. At the old size
+   (160/1 on a 4 pF coupling MIM) the inversion device gave about 320 fF of
+   differential span, 2.5 times the plan, with K_VCO to match.
+   The coupling MIM was cut to 22.4 um square (about 1 pF, some 0.6 of the
+   inverted varactor), the varactor set at 220/1 and the fixed MIM grown from
+   16.4 to 17.6 um square to re-centre the bands.
+
+Varactor over 1.95 V at VTUNE 1.5 V
+   With the 4 pF coupling MIM the gate carried about 77% of the 2.7 Vpp swing
+   at fast, so a varactor saw more than 2 V from gate to channel. The smaller
+   coupling MIM divides the gate swing against the inverted varactor, which
+   is largest exactly where VTUNE is high, and the varactor now reaches
+   1.78 V at VTUNE 1.5 V at fast (``wake_alt`` in the CI run of 07ceb26).
+
+Hold switch on the varactor gates
+   An NMOS on SETTLE that held each varactor gate at VSS through the wake saw
+   2.09 V at fast, because the gate dips below VSS while the switch's own gate
+   is at VDD, and awake its drain junction conducted on the negative peaks. It
+   was dropped. The gate-bias resistor was cut from 61 to 12 squares instead,
+   which brings the gate back from the wake step in about 10 ns and, with the
+   smaller coupling MIM, puts the resistor's RC corner above 1 MHz.
+
+Low-threshold varactor tried
+   With the well on VDD the small-signal C-V step of a 10/1 pfet_01v8 with its
+   gate at VSS sits at about 1.15 V at slow, 1.05 V at tt and 1.0 V at fast, and
+   a first cut moved to pfet_01v8_lvt to centre it. The plan's device is
+   pfet_01v8, and it gives the same coverage, because the gate's own swing
+   spreads the large-signal step over about 0.6 to 1.5 V. ``signoff sim
+   signoff/satlo.toml tuning`` on commit b9778fd gives 2.580 GHz highest at slow,
+   2.336 GHz lowest at fast and at least 53.8% overlap, with no rising step.
+
+Bank
+~~~~
+
+The first four entries below come from scratch whole-macro runs made while the
+bank of commit edffe7d was designed, at the corner each names.
+
+Off bank units below VSS after the wake
+   In sleep the VBANK divider was off and every unit node sat at 0 V. At wake
+   the tank's common-mode fall kicked the off units to -0.72 V at slow, and
+   their PMOS bias device, with its body on VDD, passed only about 0.03 uA/um
+   near VBANK at ss, -40 C, so the nodes were still near -0.4 V 300 ns later
+   and the swing crept. The divider is now cut above VBANK_LO in sleep, so
+   VBANK rests at VDD and precharges every unit there, and the common-mode
+   fall carries the units down towards VBANK instead of below VSS. The off
+   bias is a transmission gate, an NMOS pass beside a PMOS whose n-well sits
+   on VBANK. At slow, code 0, VTUNE 0.1 V the unit nodes now stay above 0.47 V
+   and reach VBANK within 20 mV about 110 ns after PD falls.
+
+Divider cut lifted VBANK_LO
+   With the sleep cut at the bottom of the divider, its gate kick lifted
+   VBANK_LO to 2.06 V at fast at wake. The cut now sits between VBANK and
+   VBANK_LO, with a MIM on the cut node to take up the kick.
+
+VBANK collapsed on a live band change
+   A change from code 7 to 0 draws about 3 pC from VBANK, and at fast VBANK fell
+   to -0.1 V, which put 2.0 V on the NMOS pass. VBANK now carries a 10 pF MOS
+   capacitor, the divider runs at about 150 uA (2.7 kOhm at VBANK), and the
+   PMOS pass stays at 40 um, because at 120 um its channel charge at turn-on
+   pulled BIAS below VSS.
+
+Band change slow at slow
+   Without the NMOS pass a change from 7 to 0 took about 90 ns at slow to bias
+   the newly off units, and with it about 33 ns. The rest of the first
+   figure (244 ns from 0 to 7 at slow) came from the old varactor gate bias
+   (about 20 kOhm on 4 pF); on the varactor network above, ``signoff sim
+   signoff/satlo.toml band_change --corner slow,fast`` on commit 92ea28a gives
+   55.5 ns at slow and 10.4 ns at fast.
+
+Bit drivers over the supply at fast
+   The device-voltage margin over the whole wake counts every MOS in the core,
+   and at fast, where the bound is the 1.98 V supply, the static CMOS of the
+   bit drivers overshoots the supply on its own edges. Three attempts were
+   made, each run as ``signoff sim signoff/satlo.toml wake wake_alt wake_pulse
+   --corner fast --samples 0``. First, a three-input NOR on bn, PD_INT and
+   SETTLE gave -38 mV, because the PD_INT pull-up stack charged a node left
+   floating in sleep and lifted PD_INT to 2.018 V. Second, the NOR was cut to
+   bn and SETTLE (SETTLE is high in sleep too, so PD_INT is not needed) and
+   SETTLE was driven by three stiff stages, which gave -82 mV from the last
+   stage's own input edge (SETTLE at 2.055 V). Third, SETTLE went back to one
+   weak inverter with a 170 fF MOS cap, and the code inverter was widened to
+   hold bn, which gives -11.3 mV (wake), -26.3 mV (wake_alt) and -28.5 mV
+   (wake_pulse) at commit 92ea28a, each at a gate-inverter or stack node of the
+   bit drivers. Any CMOS node that rests at the supply overshoots it by a
+   little on the edges of its input, so the rows stay listed at fast. At tt
+   and slow the bound is 1.95 V, and in the CI run of 07ceb26 the wake benches
+   keep at least 95 mV of margin at tt and 259 mV at slow.
 
 Bias and buffer
 ~~~~~~~~~~~~~~~
@@ -116,6 +332,15 @@ No mid-rail switch at slow
    where the PMOS threshold is about 1.1 V. A plain bypass switch across the
    filter resistor therefore can't work at slow, and the wake branch sits
    directly on VTAIL.
+
+NMOS pair over 1.95 V at wake
+   Found and fixed in wake runs at fast on commit 7d6b46f. VGN was pulled to VSS in sleep. At wake the NMOS gates rose from VSS and
+   coupled about 0.2 V through their 1 pF MIMs onto a tank still at VDD, so the
+   tank reached 2.17 V and the pair saw 2.08 V from drain to source at fast. A
+   small NMOS from VDD now parks VGN about one threshold below VDD in sleep
+   (1.447 V at fast, 1.081 V at slow), so at wake the NMOS gates only fall. The
+   pair peaks at 1.67 V at fast over the wake samples of the CI run of 07ceb26, and the lowest-band wake at slow came from
+   104.4 to 81.7 ns (``wake_alt``, commit 7d6b46f).
 
 Detector and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -231,6 +456,32 @@ On bank switch over 1.95 V at fast
    drain to it. ``signoff sim signoff/satlo.toml clock --corner fast`` gives
    1.848 V with the lowest band still at 2.330 GHz. The on switch has about
    0.1 V less overdrive at slow, where its resistance rises by roughly a tenth.
+
+Noise source stalled the wake at 100 ps steps
+   With 100 ps noise steps delayed by exactly half a step, ngspice stalled on
+   the PD corner at 10 ns at every corner (a time step of 2.5e-23 s). The noise
+   steps now start 0.37 of a step late, and delays of 5 to 80 ps all ran.
+
+Noise run with nothing to save
+   The stress include's ``.save`` lines left the ``.noise`` run of the wake
+   decks with nothing to keep, and it aborted. The deck saves all before it.
+
+Wake read before the swing settled
+   At slow, code 0, VTUNE 0.1 V, the old measurement printed 100.5 ns while the
+   swing still grew 0.016 Vpp per 25 ns and came within 10% of settled only near
+   370 ns. ``benches/wake_measure.py`` now fits a line over the whole settling
+   window (from 140 ns after the last PD fall to the end of the run) and refuses
+   a run whose swing moves more than 1% per 100 ns there. On the old bank bias it
+   refused that run with +4.27% per 100 ns.
+
+Settling artefacts in the tuning sweep
+   On the low-threshold cut the sweep at slow showed two rising steps (0.074%
+   and 0.023%) in the flat stretches, because the amplitude was still settling
+   between 30 and 46 ns and the frequency followed it. In 150 ns runs the same
+   points fall as they should. The sweep reads 20 cycles after 30 ns with a
+   drift check of 0.1% between two windows, ten times the 0.01% that counts as
+   a rising step, so a slow settling tail can still show as a rise. On the
+   present circuit no corner shows one.
 
 Parts not built yet
 -------------------

@@ -133,3 +133,96 @@ Second review
        simulated df/dI_tail.
      - Not built yet. The rule is in the model's description in
        ``doc/design_notes.rst``, and the case stands in ``signoff/pending``.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was reviewed by reading its netlists, benches and notes,
+with short runs of mode changes and bad inputs at one corner each. Unless a row
+says otherwise, its figures come from the clean-clone CI run of commit 07ceb26
+(``signoff run signoff/satlo.toml``, on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it, and what it gave
+   * - 9
+     - Tuning not monotonic. With the varactor wells on VTUNE the gate entered
+       accumulation at low VTUNE, and code 0 at slow rose from 2.586 GHz at
+       0.1 V to 2.662 GHz at 0.7 V before it fell.
+     - critical
+     - Inversion-mode pfet_01v8 varactors (well on VDD, channel on VTUNE, gate
+       AC-coupled through a 1 pF MIM and biased at VSS), fixed MIM re-centred.
+     - tuning bench at every corner, codes 0 and 7 in 0.2 V steps and every
+       code at both ends; project row tuning_monotonic gives no rising step
+       above 0.01% at any corner. Coverage from the swept extremes 2.336 GHz
+       (fast) and 2.576 GHz (slow), least overlap 54.7% (slow). K_VCO of the
+       swept codes runs from -257 to -0.2 MHz/V.
+   * - 10
+     - The wake row was read before the swing settled. Off bank units were
+       kicked to -0.72 V at wake and their PMOS bias left them near -0.4 V at
+       300 ns, so the swing still grew and the bench printed 100.5 ns.
+     - critical
+     - VBANK rests at VDD in sleep and precharges the units, the off bias is a
+       transmission gate whose PMOS sits in a well on VBANK, and VBANK carries
+       a 10 pF reservoir. The wake measurement fits the swing over its
+       settling window and refuses a run that moves more than 1% per 100 ns.
+     - wake (code 0, VTUNE 0.1 V, the worse setting at slow) with 10 samples
+       at every corner: wake time 42.0 to 72.8 ns, least swing at READY
+       2.00 Vpp; wake_alt (code 7, VTUNE 1.5 V) without samples: 52.0 to
+       83.8 ns, least swing at READY 1.30 Vpp. The test
+       test_still_rising_swing_fails refuses a swing that still grows. On the
+       old bank bias the same measurement refused the slow code 0 run at
+       +4.27% per 100 ns.
+   * - 11
+     - Device voltage judged only awake. At wake at fast a varactor saw
+       2.14 V and an on bank switch 2.24 V, and in sleep an on switch's gate
+       sat at VDD over a channel at 0 V.
+     - major
+     - VGN parked near VDD in sleep, the bank precharge above, the varactor
+       gate swing divided by its smaller coupling MIM, and every bank switch
+       held off by SETTLE from sleep until BIAS_OK.
+     - Project rows wake_device_voltage (wake, 10 samples at every corner)
+       and wake_device_voltage_lowest_band (wake_alt), which cover every MOS
+       of the core over sleep, the wake and awake. Met at tt and slow (least
+       margin 95 mV at tt). At fast they miss by 14.5 and 26.3 mV, because
+       the bit drivers' logic overshoots the 1.98 V supply on its own edges;
+       pending after three attempts. The pairs, varactors and bank switches
+       stay within 1.98 V at fast (varactor 1.78 V, NMOS pair 1.67 V).
+   * - 12
+     - The READY guard can't fail for a wrong threshold, because the swing
+       crosses the window in 3.3 ns.
+     - major
+     - None to the circuit. The threshold must be shown on a slow ramp.
+     - Not built yet; listed in ``signoff/pending`` as ready_threshold_ramp.
+   * - 13
+     - A live band change to a lower code left the newly off units unbiased,
+       and 150 ns after a change from 7 to 0 at slow the frequency was 1.3% low.
+     - major
+     - The off-unit bias of finding 10, with an NMOS pass that moves the
+       charge of a code change, and the faster varactor gate bias.
+     - band_change bench, project row band_settle at slow and fast: 55.5 ns
+       from 7 to 0 and 23.1 ns from 0 to 7 at slow, 10.4 ns at fast; met.
+   * - 14
+     - After a supply ramp with PD low, READY stays high on a half-biased
+       oscillator.
+     - major
+     - A supply-good reset that holds PD_INT until the supply is in range.
+     - Not built yet; listed in ``signoff/pending`` as power_up_pd_low.
+   * - 15
+     - VTUNE at the rail over-stresses the varactors (2.46 V during the wake
+       at tt with VTUNE at 1.8 V).
+     - major
+     - The divided gate swing keeps the varactors within bound up to VTUNE
+       1.65 V, which the README states as VTUNE's absolute maximum.
+     - wake_rails bench (code 0). At VTUNE 1.65 V the varactor reaches
+       1.851 V at slow, 1.902 V at tt and 1.929 V at fast, and the row
+       wake_device_voltage_vtune_max is met at tt and slow (fast misses by
+       7.9 mV through the bit-driver overshoot). At fast with VTUNE at 0 V
+       the margin is -11.3 mV (bit drivers), and at 1.98 V a varactor sees
+       2.256 V; both are listed in ``signoff/pending``.

@@ -21,10 +21,10 @@ CORNERS = ("tt", "slow", "fast")
 COLOURS = ("tab:blue", "tab:orange", "tab:green")
 
 
-def finish(figure, axes, xlabel, ylabel, output):
+def finish(figure, axes, xlabel, ylabel, output, **legend):
     axes.set_xlabel(xlabel)
     axes.set_ylabel(ylabel)
-    axes.legend(frameon=False, fontsize=8)
+    axes.legend(frameon=False, fontsize=8, **legend)
     figure.tight_layout()
     figure.savefig(output, dpi=100)
     print(f"plot_curves: wrote {output}")
@@ -42,7 +42,11 @@ def plot_tuning(spec, output):
                       label=f"code {code}, {corner}")
     axes.axhline(2.38, color="grey", linestyle=":", linewidth=0.8)
     axes.axhline(2.52, color="grey", linestyle=":", linewidth=0.8)
-    finish(figure, axes, "VTUNE (V)", "frequency (GHz)", output)
+
+    # leave room for the legend below the curves
+    low, high = axes.get_ylim()
+    axes.set_ylim(low - 0.12, high)
+    finish(figure, axes, "VTUNE (V)", "frequency (GHz)", output, loc="lower left", ncol=3)
 
 
 def plot_wake(spec, output):

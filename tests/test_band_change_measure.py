@@ -72,21 +72,21 @@ def test_known_settling_both_directions(tmp_path):
     assert settle_of(0.005, 40e-9) <= settles[(0, 7)] <= settle_of(0.005, 40e-9) + window
 
 
+def printed_settles(folder, capsys):
+    """Worse, 7 to 0 and 0 to 7 settling times as the script prints them."""
+    assert bm.main(["band_change_measure", "--t-change", str(CHANGE), folder]) == 0
+    printed = capsys.readouterr().out
+    return [float(printed.split(f"{name} = ")[1].split()[0])
+            for name in ("t_settle_ns", "t_settle_7to0_ns", "t_settle_0to7_ns")]
+
+
 def test_worse_direction_in_both_orders(tmp_path, capsys):
     slow_down = make_folder(tmp_path, decay(F0, 0.02, 40e-9), decay(F7, -0.002, 10e-9))
-    assert bm.main(["band_change_measure", "--t-change", str(CHANGE), slow_down]) == 0
-    printed = capsys.readouterr().out
-    worst = float(printed.split("t_settle_ns = ")[1].split()[0])
-    down = float(printed.split("t_settle_7to0_ns = ")[1].split()[0])
-    up = float(printed.split("t_settle_0to7_ns = ")[1].split()[0])
+    worst, down, up = printed_settles(slow_down, capsys)
     assert worst == down and down > 100 > up
 
     slow_up = make_folder(tmp_path, decay(F0, 0.002, 10e-9), decay(F7, -0.02, 40e-9))
-    assert bm.main(["band_change_measure", "--t-change", str(CHANGE), slow_up]) == 0
-    printed = capsys.readouterr().out
-    worst = float(printed.split("t_settle_ns = ")[1].split()[0])
-    down = float(printed.split("t_settle_7to0_ns = ")[1].split()[0])
-    up = float(printed.split("t_settle_0to7_ns = ")[1].split()[0])
+    worst, down, up = printed_settles(slow_up, capsys)
     assert worst == up and up > 100 > down
 
 

@@ -4,7 +4,8 @@ satlo is a 2.4 GHz LC VCO hard macro on SKY130 for the local oscillator of a
 duty-cycled radio. A complementary cross-coupled core (a PMOS pair and an NMOS
 pair that share one tail current, for twice the negative conductance per ampere
 and a symmetric waveform) drives a 2 nH tank that is tuned by a 3-bit MIM bank and
-two AC-coupled inversion-mode varactors. The NMOS pair is cross-coupled through
+two AC-coupled inversion-mode varactors (n-well on VDD, channel on VTUNE, gate on
+VSS through a poly resistor). The NMOS pair is cross-coupled through
 MIM capacitors with its gates biased from a replica, so the stack fits at 1.62 V
 and -40 C. Between packets the macro sleeps on a few microamperes, and after PD
 falls a wake branch settles the tail bias and a swing detector raises READY once
@@ -25,45 +26,70 @@ IREF, PD ──► satlo_bias ──VTAIL, VGN, VBANK──► satlo_core ◄─
 | IREF | input | 100 uA into the pin | reference current; PD opens its path |
 | PD | input | CMOS | high puts the macro to sleep |
 | B0, B1, B2 | input | CMOS | band code, B2 is the MSB, code 7 is the lowest band |
-| VTUNE | input | 0.1 to 1.5 V | fine tuning, frequency falls as VTUNE rises |
+| VTUNE | input | 0.1 to 1.5 V, absolute maximum 1.65 V | fine tuning, frequency falls as VTUNE rises |
 | OUTP, OUTN | output | rail to rail | differential clock into 20 fF each, low in sleep |
 | READY | output | CMOS | high once the swing is established, low whenever PD is high |
+
+VTUNE must stay at or below 1.65 V. The varactor gates swing up to about 0.28 V below
+VSS, so VTUNE at the 1.98 V supply puts 2.26 V on a varactor at
+fast, against the 1.98 V that the device may see there. That case stays listed in
+`signoff/pending`.
 
 ## Results
 
 Every figure below comes from `signoff run signoff/satlo.toml`, run by `.ci/run` on
-a clean clone of commit e2e7751, on the schematic with the estimated wire loads, at
+a clean clone of commit 07ceb26, on the schematic with the estimated wire loads, at
 the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high res and cap) and fast
 (ff, 1.98 V, 85 C, low res and cap). The wake rows ran 10 mismatch samples at each
-corner. The last line of that run was `SIGNOFF OPEN`: every row that fails is in
-`signoff/pending`. The phase-noise figures (LTV model estimate) and the model
-agreement are not measured yet, and the wake-up stretch goal of 100 ns is missed
-at slow.
+corner. The table is that run's `spec/table.md`. The last line of the run was
+`SIGNOFF OPEN`, and every row that fails is in `signoff/pending`. The phase-noise
+figures (LTV model estimate) and the model agreement are not measured yet. The
+device-voltage margins over the wake miss at fast by 8 to 26 mV, where the bit
+drivers' logic overshoots the 1.98 V supply on its own edges, and by 276 mV with
+VTUNE above its absolute maximum. They are met at tt and slow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Clock output swing over VDD, typical | at least 0.8 | 1.089 |  | tt | 1.089 | 1.089 | met on the schematic |
-| Clock output swing over VDD, every corner | at least 0.8 | 1.0714 |  | fast | 1.0714 | 1.1171 | met on the schematic |
-| Lowest frequency of all codes | at most 2.38 | 2.3302 | GHz | fast | 2.1181 | 2.3302 | met on the schematic |
-| Highest frequency of all codes | at least 2.52 | 2.5881 | GHz | slow | 2.5881 | 2.8613 | met on the schematic |
-| Least overlap of adjacent bands | at least 10 | 33.87 | % | slow | 33.87 | 69.46 | met on the schematic |
+| Clock output swing over VDD, every corner | at least 0.8 | 1.0715 |  | fast | 1.0715 | 1.1171 | met on the schematic |
+| Lowest frequency of all codes | at most 2.38 | 2.336 | GHz | fast | 2.0972 | 2.336 | met on the schematic |
+| Highest frequency of all codes | at least 2.52 | 2.576 | GHz | slow | 2.576 | 2.8172 | met on the schematic |
+| Least overlap of adjacent bands | at least 10 | 54.72 | % | slow | 54.72 | 59.28 | met on the schematic |
 | Phase noise at 1 MHz offset (LTV model estimate) | at most -108 |  | dBc/Hz |  |  |  | not measured |
 | Phase noise at 1 MHz offset, typical (LTV model estimate) | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| Awake power | at most 11 | 7.4119 | mW | tt | 7.1941 | 7.4119 | met on the schematic |
-| Differential tank swing at 1.62 V | at least 0.8 | 1.3896 | Vpp | slow temp=-40 | 1.3896 | 1.9784 | met on the schematic |
-| PD falling to READY high with swing within 10% of settled | at most 200 | 107.03 | ns | slow sample 9 | 51.91 | 107.03 | met on the schematic |
-| Least differential swing whenever READY rises | at least 0.6 | 1.2959 | Vpp | slow sample 1 | 1.2959 | 1.9154 | met on the schematic |
-| Wake-up, stretch goal | at most 100 | 107.03 | ns | slow sample 9 | 51.91 | 107.03 | missed on the schematic (stretch) |
-| Power-down current from VDD and IREF | at most 2 | 1.1782 | uA | fast | 1.1782 | 1.1782 | met on the schematic |
+| Awake power | at most 11 | 7.5918 | mW | tt | 7.4165 | 7.5918 | met on the schematic |
+| Differential tank swing at 1.62 V | at least 0.8 | 1.3749 | Vpp | slow temp=-40 | 1.3749 | 2.1161 | met on the schematic |
+| PD falling to READY high with swing within 10% of settled | at most 200 | 72.79 | ns | slow sample 7 | 42.01 | 72.79 | met on the schematic |
+| Least differential swing whenever READY rises | at least 0.6 | 1.999 | Vpp | slow sample 7 | 1.999 | 2.7424 | met on the schematic |
+| Wake-up, stretch goal | at most 100 | 72.79 | ns | slow sample 7 | 42.01 | 72.79 | met on the schematic (stretch) |
+| Power-down current from VDD and IREF | at most 2 | 0.89558 | uA | fast | 0.89558 | 0.89558 | met on the schematic |
 | Model against extracted core, frequency error at 8 codes and both VTUNE ends | at most 2 |  | % |  |  |  | not measured |
-| Small-signal negative conductance over tank loss, lowest band | at least 2 | 2.3757 |  | slow | 2.3757 | 2.4585 | met on the schematic |
+| Small-signal negative conductance over tank loss, lowest band | at least 2 | 2.3461 |  | slow | 2.3461 | 2.467 | met on the schematic |
 | Phase margin of the self-biased inverter loop | at least 45 | 85.407 | deg | slow | 85.407 | 95.683 | met on the schematic |
-| Least differential swing whenever READY rises, with PD pulsed high mid-wake and after READY | at least 0.6 | 1.3469 | Vpp | slow | 1.3469 | 1.9221 | met on the schematic |
-| Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of a core device | at most 1.95 | 1.8476 | V | fast | 1.8476 | 1.8476 | met on the schematic |
+| Least differential swing whenever READY rises, with PD pulsed high mid-wake and after READY | at least 0.6 | 1.2938 | Vpp | slow | 1.2938 | 2.5299 | met on the schematic |
+| Least margin of any core device's \|V_GS\|, \|V_GD\| or \|V_DS\| to 1.95 V or the supply, whichever is higher, from sleep through the wake | at least 0 | -14.474 | mV | fast sample 9 | -14.474 | 316.69 | missed on the schematic |
+| PD falling to READY high with swing within 10% of settled, code 7 at VTUNE 1.5 V | at most 200 | 83.79 | ns | slow | 52.04 | 83.79 | met on the schematic |
+| Least differential swing whenever READY rises, code 7 at VTUNE 1.5 V | at least 0.6 | 1.3032 | Vpp | slow | 1.3032 | 2.5436 | met on the schematic |
+| Least core device voltage margin from sleep through the wake, code 7 at VTUNE 1.5 V | at least 0 | -26.29 | mV | fast | -26.29 | 259.2 | missed on the schematic |
+| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at 0 V and at VDD | at least 0 | -276.38 | mV | fast vtune=1.98 | -276.38 | -11.345 | missed on the schematic |
+| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at its absolute maximum of 1.65 V | at least 0 | -7.8687 | mV | fast vtune=1.65 | -7.8687 | 98.894 | missed on the schematic |
+| Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of a core device | at most 1.95 | 1.8794 | V | fast | 1.8794 | 1.8794 | met on the schematic |
+| 0.2 V steps of codes 0 and 7 over which the frequency rises by more than 0.01% | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Time for the frequency to come within 0.1% of its static value after a live band change, code 7 to 0 and 0 to 7, the worse direction | at most 200 | 55.48 | ns | slow | 10.4 | 55.48 | met on the schematic |
 
-The curves below come from the same run. The bars span each band from VTUNE 1.5 V
-to 0.1 V, and the dashed lines are the specification's 2.38 and 2.52 GHz. The wake
-plot shows the first mismatch sample at each corner.
+The tuning bench also prints the least and largest K_VCO of the two swept codes,
+from adjacent points 0.2 V apart.
+
+| K_VCO (MHz/V) | tt | slow | fast |
+|---|---|---|---|
+| code 0, steepest | -228.9 | -256.8 | -218.3 |
+| code 0, flattest | -3.4 | -0.5 | -12.1 |
+| code 7, steepest | -172.8 | -176.8 | -161.3 |
+| code 7, flattest | -1.4 | -0.2 | -5.2 |
+
+The curves below come from the same run. The tuning plot shows codes 0 and 7 over
+VTUNE, and the dotted lines are the specification's 2.38 and 2.52 GHz. The wake
+plot shows the first mismatch sample at each corner, at code 0 and VTUNE 0.1 V.
 
 ![Band coverage](doc/tuning.png)
 
@@ -99,7 +125,7 @@ configuration in `signoff/`:
     make test
 
 `make sim BENCH=NAME CORNER=tt|slow|fast` runs any one bench (clock, tuning, wake,
-wake_pulse, sleep, startup, buffer_loop). `make block BENCH=NAME CORNER=tt` runs a
+wake_alt, wake_rails, wake_pulse, band_change, sleep, startup, buffer_loop). `make block BENCH=NAME CORNER=tt` runs a
 block bench with stand-ins for its neighbours (core_osc, core_startup, bias_wake,
 buffer_drive, detector_ready), from `benches/blocks.toml`. CI runs `.ci/run`, which installs what it
 needs, checks the tools, compares the locked files and calls `make test`.
@@ -112,4 +138,4 @@ needs, checks the tools, compares the locked files and calls `make test`.
 | `benches/` | plain ngspice decks, the shared harness, and the measurement scripts that the decks' post steps call |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts, their cases, and the planted faults |
-| `doc/` | the design review table, the design notes and the datasheet curves with their generator |
+| `doc/` | the design review table, the design notes, and the datasheet curves and the CI time table with their generators |
