@@ -79,6 +79,10 @@ run of commit 07ceb26 gives a largest varactor voltage of 1.851 V at
 slow, 1.902 V at tt and 1.929 V at fast, and at VTUNE 1.98 V it gives 2.256 V at
 fast.
 
+The gate-to-well voltage of a varactor reaches 2.2 to 2.5 V at fast in scratch
+wake runs on commit 4d1b870. The device-voltage rows do not judge it, because
+they take the three pairs \|V_GS\|, \|V_GD\| and \|V_DS\|.
+
 Time steps
 ----------
 
