@@ -14,17 +14,21 @@ F7 = 2.24e9
 F0 = 2.64e9
 
 
-def tone(before, after, end=END, change=CHANGE):
-    """Sine at frequency before, then at after(x) for x seconds past the change."""
+def chirp(frequency_at, end=END):
+    """Sine whose frequency at time t is frequency_at(t)."""
     time, diff = [], []
     phase = 0.0
     for index in range(int(round(end / STEP)) + 1):
         t = index * STEP
         time.append(t)
         diff.append(math.sin(phase))
-        frequency = before if t < change else after(t - change)
-        phase += 2 * math.pi * frequency * STEP
+        phase += 2 * math.pi * frequency_at(t) * STEP
     return time, diff
+
+
+def tone(before, after, end=END, change=CHANGE):
+    """Sine at frequency before, then at after(x) for x seconds past the change."""
+    return chirp(lambda t: before if t < change else after(t - change), end)
 
 
 def decay(final, offset, tau):
@@ -114,14 +118,7 @@ def test_settling_at_the_very_end_fails(tmp_path):
 def test_unsettled_static_fails(tmp_path):
     print("code 7 still drifts by 0.1% in the 50 ns before its change")
     drift = lambda t: F7 * (1 + 1e-3 * t / 50e-9)
-    time, diff = [], []
-    phase = 0.0
-    for index in range(int(round(END / STEP)) + 1):
-        t = index * STEP
-        time.append(t)
-        diff.append(math.sin(phase))
-        phase += 2 * math.pi * (drift(t) if t < CHANGE else F0) * STEP
-    write(tmp_path, "band_7to0.dat", (time, diff))
+    write(tmp_path, "band_7to0.dat", chirp(lambda t: drift(t) if t < CHANGE else F0))
     write(tmp_path, "band_0to7.dat", tone(F0, lambda x: F7))
     with pytest.raises(bm.MeasureError, match="still moves"):
         bm.measure(str(tmp_path), CHANGE)
