@@ -61,7 +61,7 @@ XMT tail VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.9
 * The gates rest on VSS, the quietest and lowest bias there is, because any
 * higher bias moves the C-V step further up at slow. The coupling MIM is about
 * 0.6 of the inverted varactor, so that a gate swings with under half the tank
-* and stays within 1.95 V of VTUNE up to about 1.7 V at fast.
+* and each varactor stays within its voltage bound up to VTUNE 1.65 V.
 XCV1 TANKP varp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCV2 TANKN varn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XMV1 VTUNE varp VTUNE VDD sky130_fd_pr__pfet_01v8 w=220 l=1 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34   $ small-signal C-V step near 1.15 V at slow and 1.0 V at fast
