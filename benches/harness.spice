@@ -1,10 +1,15 @@
 * satlo bench harness
 * The deck sets the parameters code (0 to 7), vtune and the PD source, and may
-* set code_next and t_code for a live band change.
+* set code_next and t_code for a live band change, or vdd_from and t_ramp for a
+* supply ramp.
 
 * supplies
-VDDM vddm 0 {vdd}
-VDDR vddr 0 {vdd}
+* Both rise from vdd_from times the corner's supply to the full supply at
+* t_ramp. A deck that sets neither keeps the supply up from the start;
+* ramp_stop > 0 adds the power-up run of benches/wake_run.spice.
+.param vdd_from=1 t_ramp=1n ramp_stop=0
+VDDM vddm 0 pwl(0 {vdd*vdd_from} {t_ramp} {vdd})
+VDDR vddr 0 pwl(0 {vdd*vdd_from} {t_ramp} {vdd})
 
 * reference current from a kit PMOS mirror
 IREF0 nref 0 100u

@@ -5,6 +5,7 @@
 .csparam wake_step={wake_step}
 .csparam noise_step={noise_step}
 .csparam wake_stop={wake_stop}
+.csparam ramp_stop={ramp_stop}
 
 * seeded tank noise, scaled by VSIGMA from the .noise run below
 * The random steps start 0.37 of a step late, clear of the PD corners. At
@@ -36,13 +37,25 @@ echo "tank input noise density $&in_density A/rtHz"
 let hold_phase = pi * 2.45e9 * noise_step
 let sigma = in_density / sqrt(2 * noise_step) * hold_phase / sin(hold_phase)
 echo "noise sigma $&sigma A, steps of $&noise_step s"
+set noise_sigma = "$&sigma"
 
 * wake from sleep
 alterparam pdhigh = 1
 reset
-alter vsigma dc = $&sigma
+alter vsigma dc = $noise_sigma
 save xdut.tankp xdut.tankn ready vddm pd
 tran $&wake_step $&wake_stop 0 $&wake_step
 let vd = v(xdut.tankp) - v(xdut.tankn)
 wrdata wake.dat vd v(ready) v(vddm) v(pd)
+
+* power up from 0 V with PD low, in a deck that sets ramp_stop
+if $&ramp_stop > 0
+  alterparam pdhigh = 0
+  alterparam vdd_from = 0
+  reset
+  alter vsigma dc = $noise_sigma
+  tran $&wake_step $&ramp_stop 0 $&wake_step
+  let vd = v(xdut.tankp) - v(xdut.tankn)
+  wrdata ramp.dat vd v(ready) v(vddm) v(pd)
+end
 .endc

@@ -113,10 +113,11 @@ xmt2cp t2s t2 VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd
 xmt2cn t2s t2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * hold the reset after PD until both ramps are discharged
-* PD_INT = PD + PD_INT.busy: PD sets it, and it clears only once PD is low and
-* both ramps are discharged, so a PD pulse of any width restarts the full BIAS_OK
-* time and the detector and comparator resets with it. After a long sleep the
-* ramps are already low and PD_INT follows PD within two gate delays.
+* PD_INT = PD + ramphold + PD_INT.busy: PD or a supply ramp sets it, and it
+* clears only once both are low and both ramps are discharged, so a PD pulse
+* of any width restarts the full BIAS_OK time and the detector and comparator
+* resets with it. After a long sleep the ramps are already low and PD_INT
+* follows PD within two gate delays.
 * The sense devices are wide against a weak 0.42/8 pull-up so that they release
 * only near the bottom of the ramp (ramp2 at 2 mV, 14.5 ns after a 1 ns pulse, in
 * the bias_wake bench at slow); the pull-up draws only while the ramps are high,
@@ -129,9 +130,29 @@ xmbyn busy busyn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0
 xmq1 pdib PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmq2 pdib PD_INT q_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmq3 q_m busy VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmq4 q_u PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq7 pdib ramphold VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmq4 q_h PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmq8 q_u ramphold q_h VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmq5 pdib PD_INT q_u VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmq6 pdib busy q_u VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold PD_INT while the supply ramps
+* The cap's current, C dVDD/dt, is mirrored four times against a trip current
+* from the reference, so PD_INT is held while VDD rises steeply or while IREF
+* is absent. A power-up with PD low then runs the normal wake once the ramp
+* ends, on a reference that has stopped moving. In the bias_ramp block bench
+* a ramp from 0 V over 1 us is held to its end at every corner (3 us at slow),
+* but at fast a 2 us ramp is let go at 1.33 V. The mirror sits at zero current
+* with VDD steady, so the detector draws nothing. In sleep the pull node is
+* preset high, so a wake from sleep does not wait for the trip current.
+xcramp VDD rampsense sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4   $ 1 pF, 1.6 uA at 1.62 V/us
+xmrampd rampsense rampsense VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrampo ramppull rampsense VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmramptrip ramppull pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ one eighth of IB_DET
+xmramppre ramppull pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrhp ramphold ramppull VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrhn ramphold ramppull VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * PD_INT drives the detector and comparator clamps and the ramp discharge
 xmqop PD_INT pdib VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=0.25 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 xmqon PD_INT pdib VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.25 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
