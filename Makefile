@@ -4,8 +4,12 @@ CONFIG ?= signoff/satlo.toml
 BENCH ?= clock
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= 2
 
-.PHONY: all sim block signoff test lock clean
+CROSSING_BENCHES = core_osc core_startup bias_wake buffer_drive detector_ready clock
+CROSSINGS = ss_lowv_hot ff_lowv_hot ff_highv_cold tt_lowv tt_highv ss_passives_low ff_passives_high
+
+.PHONY: all sim block crossings signoff test lock clean
 
 all: test
 
@@ -14,6 +18,32 @@ sim:
 
 block:
 	signoff sim benches/blocks.toml $(BENCH) --corner $(CORNER) -j 2
+
+# Run each crossing bench at each crossing
+# A failed run is listed and the loop goes on, so one deck error does not hide
+# the other crossings.
+crossings:
+	@mkdir -p build/crossings; \
+	failed=""; \
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    run=$${bench}_$$corner; \
+	    echo "crossing $$bench at $$corner"; \
+	    if signoff sim benches/crossings.toml $$bench --corner $$corner \
+	        --out build/crossings/$$run -j $(JOBS) > build/crossings/$$run.log 2>&1; then \
+	      sed 's/^/  /' build/crossings/$$run.log; \
+	    else \
+	      sed 's/^/  /' build/crossings/$$run.log; \
+	      echo "  FAILED, build/crossings/$$run.log"; \
+	      failed="$$failed $$run"; \
+	    fi; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then \
+	  echo "crossing runs failed:$$failed"; \
+	  exit 1; \
+	fi; \
+	echo "every crossing run finished"
 
 signoff:
 	@for config in signoff/*.toml; do \
