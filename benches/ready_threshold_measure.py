@@ -113,7 +113,9 @@ def measure(columns):
     # comparator crossing on the cycle mean of HOLD - REF
     # The hold node ripples at twice the tank frequency, so its crossing is
     # taken on the mean over two tank periods.
-    t_cross = first_at_or_above(time, running_mean(time, columns["vc"]), 0.0, t_bias_ok)
+    mean_difference = running_mean(time, columns["vc"])
+    result["hold_over_ref_at_ready_mv"] = value_at(time, mean_difference, t_ready) * 1e3
+    t_cross = first_at_or_above(time, mean_difference, 0.0, t_bias_ok)
     if t_cross is not None:
         result["swing_at_crossing_vpp"] = value_at(time, swing, t_cross)
         result["ready_delay_ns"] = (t_ready - t_cross) * 1e9
@@ -135,6 +137,7 @@ def main(argv):
     print(f"swing_at_bias_ok_vpp = {result['swing_at_bias_ok_vpp']:.4f}")
     print(f"t_ready_ns = {result['t_ready_ns']:.2f}")
     print(f"swing_slope_mvpp_per_ns = {result['swing_slope_mvpp_per_ns']:.4f}")
+    print(f"hold_over_ref_at_ready_mv = {result['hold_over_ref_at_ready_mv']:.3f}")
     if "ready_delay_ns" in result:
         print(f"swing_at_crossing_vpp = {result['swing_at_crossing_vpp']:.4f}")
         print(f"ready_delay_ns = {result['ready_delay_ns']:.2f}")

@@ -60,12 +60,14 @@ def test_known_ramp():
     assert result["t_bias_ok_ns"] == pytest.approx(30.0, abs=0.05)
     assert result["t_ready_ns"] == pytest.approx(150.0, abs=0.05)
     assert result["swing_slope_mvpp_per_ns"] == pytest.approx(5.0, abs=0.1)
+    assert result["hold_over_ref_at_ready_mv"] == pytest.approx(10.0, abs=0.5)
 
 
 def test_ready_before_crossing_gives_negative_delay():
     print("READY at 140 ns, 10 ns ahead of the crossing")
     result = rtm.measure(threshold_wave([(140e-9, VDD)]))
     assert result["ready_delay_ns"] == pytest.approx(-10.0, abs=0.5)
+    assert result["hold_over_ref_at_ready_mv"] == pytest.approx(-10.0, abs=0.5)
     assert result["ready_threshold_vpp"] == pytest.approx(0.75, abs=0.005)
 
 
@@ -93,6 +95,7 @@ def test_ready_at_bias_ok_reads_the_low_swing():
 def test_no_crossing_leaves_out_the_crossing_figures():
     result = rtm.measure(threshold_wave([(160e-9, VDD)], cross=400e-9))
     assert "ready_delay_ns" not in result
+    assert result["hold_over_ref_at_ready_mv"] == pytest.approx(-240.0, abs=0.5)
     assert result["ready_threshold_vpp"] == pytest.approx(0.85, abs=0.005)
 
 
