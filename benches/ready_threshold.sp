@@ -4,7 +4,7 @@ satlo READY threshold bench
 * swing ramp and run length
 * The swing holds at 0.3 Vpp through the wake, climbs to 0.5 Vpp by ramp_start
 * and then rises by slope Vpp per second. The detector and comparator lag the
-* swing by 22 to 26 ns, so 0.4 mVpp per ns leaves READY about 1.3% high.
+* swing by 22 to 26 ns, so 0.4 mVpp per ns reads READY 1.0 to 1.4% high.
 .param ramp_start=100n slope=4e5 swing_idle=0.3 swing_low=0.5 swing_high=1.4
 .param thr_step=40p thr_stop={ramp_start + (swing_high - swing_low)/slope}
 .csparam thr_step={thr_step}
