@@ -87,7 +87,7 @@ def measure(columns):
     if ready[0] >= half:
         raise MeasureError("READY is high at the start, in sleep")
 
-    # first READY rise, after the fall of PD and BIAS_OK
+    # first rises of READY and BIAS_OK
     rises = rising_edges(time, ready, half)
     if not rises:
         raise MeasureError(f"READY never rises, and the waveform ends at {time[-1] * 1e9:.1f} ns")
