@@ -6,7 +6,7 @@ CORNER ?= tt
 PYTHON ?= python3
 JOBS ?= 2
 
-CROSSING_BENCHES = core_osc core_startup bias_wake buffer_drive detector_ready clock
+CROSSING_BENCHES = core_osc core_startup bias_wake bias_ramp buffer_drive detector_ready ready_threshold clock
 CROSSINGS = ss_lowv_hot ff_lowv_hot ff_highv_cold tt_lowv tt_highv ss_passives_low ff_passives_high
 
 .PHONY: all sim block crossings signoff test lock clean
