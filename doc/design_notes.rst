@@ -117,17 +117,186 @@ step at 2.45 GHz, so that its one-sided density across the tank band stays that
 of the ``.noise`` run. A 10 or 20 ps noise step forced about four solver steps
 for each noise step (55,000 points over 250 ns), against about 20,000 now.
 
+Crossings
+---------
+
+``make crossings`` runs each block's shortest bench, the bias supply-ramp hold,
+the READY threshold deck and the whole-macro clock bench once at seven
+crossings of the specification's ranges, from ``benches/crossings.toml``, which
+stays outside ``signoff/``. The crossings are ss at 1.62 V and 85 C with high
+res and cap (ss_lowv_hot), ff at 1.62 V and 85 C with low res and cap
+(ff_lowv_hot), ff at 1.98 V and -40 C (ff_highv_cold), tt at 1.62 V (tt_lowv)
+and 1.98 V (tt_highv), and the passives against the transistors: ss at 1.62 V
+and -40 C with low res and cap (ss_passives_low), ff at 1.98 V and 85 C with
+high res and cap (ff_passives_high). The clock, bias_wake, bias_ramp and
+ready_threshold figures come from runs on the cells and benches of commit
+dbb2a37, and the core_osc, core_startup, buffer_drive and detector_ready
+figures from runs on commit fe681e8, whose cells for those blocks are the
+same. The READY threshold was
+also run with 10 mismatch samples at the two passive crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bound)
+     - ss_lowv_hot
+     - ff_lowv_hot
+     - ff_highv_cold
+     - tt_lowv
+     - tt_highv
+     - ss_passives_low
+     - ff_passives_high
+   * - clock, least tank swing, Vpp (0.8)
+     - 1.409
+     - 1.767
+     - 2.148
+     - 1.631
+     - 1.893
+     - 1.736
+     - 1.573
+   * - clock, output swing over VDD (0.8)
+     - 1.093
+     - 1.085
+     - 1.080
+     - 1.100
+     - 1.080
+     - 1.114
+     - 1.071
+   * - clock, largest core device voltage, V (1.95 or VDD)
+     - 1.640
+     - 1.654
+     - 1.882
+     - 1.651
+     - 1.877
+     - 1.655
+     - 1.874
+   * - clock, awake power, mW (11, at tt)
+     - 6.33
+     - 6.68
+     - 8.81
+     - 6.27
+     - 8.88
+     - 5.95
+     - 9.39
+   * - core_osc, lowest frequency, GHz (2.38)
+     - 2.086
+     - 2.314
+     - 2.335
+     - 2.198
+     - 2.207
+     - 2.318
+     - 2.087
+   * - core_osc, highest frequency, GHz (2.52)
+     - 2.534
+     - 2.769
+     - 2.809
+     - 2.654
+     - 2.674
+     - 2.779
+     - 2.550
+   * - core_osc, least band overlap, % (10)
+     - 54.3
+     - 58.3
+     - 58.1
+     - 56.0
+     - 56.7
+     - 57.4
+     - 54.7
+   * - core_startup, start-up margin (2)
+     - 2.68
+     - 2.58
+     - 3.78
+     - 3.03
+     - 3.13
+     - 3.66
+     - 2.53
+   * - bias_ramp, PD_INT release after a 1 us ramp, ns (held to the end)
+     - 79
+     - 29
+     - 37
+     - 54
+     - 58
+     - 66
+     - 54
+   * - bias_wake, BIAS_OK after PD falls, ns (60)
+     - 50.7
+     - 45.5
+     - 42.4
+     - 49.2
+     - 45.8
+     - 52.4
+     - 42.7
+   * - buffer_drive, least output swing over VDD (0.9)
+     - 1.092
+     - 1.084
+     - 1.079
+     - 1.099
+     - 1.080
+     - 1.080
+     - 1.069
+   * - buffer_drive, sleep current, uA (plan 0.3)
+     - 0.008
+     - 0.430
+     - 0.001
+     - 0.002
+     - 0.006
+     - 0.000
+     - 0.886
+   * - ready_threshold, READY threshold, Vpp (0.6 to 1.23)
+     - 0.940
+     - 0.872
+     - 0.803
+     - 0.830
+     - 0.920
+     - 0.671
+     - 1.100
+   * - ready_threshold, 10 samples, Vpp
+     -
+     -
+     -
+     -
+     -
+     - 0.626 to 0.697
+     - 1.053 to 1.136
+
+Every row of the specification that these benches measure holds at every
+crossing. The least margin is the READY threshold at ss_passives_low, where low
+res lowers I_TH x R_TH and the 10 samples reach 0.626 Vpp against the 0.6 Vpp
+guard. The highest band edge at ss_lowv_hot (2.534 GHz in core_osc, 2.565 GHz
+for code 0 at VTUNE 0.1 V in the clock bench) sits 0.6% and 1.8% above
+2.52 GHz, less than at the CI corners. The tuning bench was not run at the
+crossings.
+
+These block budgets of the plan are missed, at the crossings as at the CI
+corners, and no row judges them:
+
+- bias_wake's tail current within 2% in 60 ns: 84 ns at ss_lowv_hot and up to
+  4.3 us at ff_passives_high. The wake branch leaves VTAIL 6 to 9 mV off (the
+  entry "Wake level off at slow and fast" below), and the filter takes that
+  back over microseconds after READY_INT. BIAS_OK itself comes 42 to 53 ns
+  after PD falls.
+- bias awake current: 370 to 464 uA against 0.3 mA, with the 100 uA reference
+  and the detector and comparator currents counted in it. The whole macro stays
+  under 9.4 mW at every crossing.
+- buffer sleep current: 0.886 uA at ff_passives_high and 0.430 uA at
+  ff_lowv_hot against 0.3 uA. The 2 uA sleep row is set at fast (0.896 uA in
+  all), and no crossing is hotter or at a higher supply.
+- detector_ready's crossing swing on its 18 mVpp/ns ramp, 0.755 to 1.063 Vpp
+  against the plan's 0.66 to 1.04 Vpp window. That ramp is too steep to read
+  the threshold; the ready_threshold deck, at 0.4 mVpp/ns, gives the row above.
+
 CI time
 -------
 
-The table below comes from the clean-clone ``.ci/run`` of commit 07ceb26 on an
-8-core machine, which took 606 s of wall time. It was written by
+The table below comes from the clean-clone ``.ci/run`` of commit d67e20c on an
+8-core machine, which took 671 s of wall time. It was written by
 ``python3 doc/cpu_table.py`` from that run's ``build/signoff/satlo`` folder, and
 it gives each single-threaded ngspice run's time from its deck being written to
 its log's last write, which with no more runs than cores is its CPU time. The
-shell's own count for the whole of ``.ci/run`` was 51.0 CPU-minutes of user time
-and 0.3 of system time, against the 180 CPU-minute budget. The longest run is a
-tuning corner at 5.7 minutes, against the 15-minute limit.
+shell's own count for the whole of ``.ci/run`` was 71.6 CPU-minutes of user time
+and 0.5 of system time, against the 180 CPU-minute budget. The longest run is a
+tuning corner at 6.1 minutes, against the 15-minute limit. The READY threshold
+bench adds 11.7 minutes in 30 runs and the supply-ramp bench 5.2 minutes in two.
 
 .. list-table::
    :header-rows: 1
@@ -138,20 +307,24 @@ tuning corner at 5.7 minutes, against the 15-minute limit.
      - All runs (min)
    * - faults/nmos_coupling_same_side/run/spec/startup
      - 3
-     - 0
+     - 1
      - 0.0
    * - spec/band_change
      - 2
-     - 297
-     - 9.4
+     - 334
+     - 10.7
    * - spec/buffer_loop
      - 3
      - 0
      - 0.0
    * - spec/clock
      - 5
-     - 22
-     - 1.7
+     - 32
+     - 2.5
+   * - spec/ready_threshold
+     - 30
+     - 34
+     - 11.7
    * - spec/sleep
      - 1
      - 1
@@ -160,30 +333,34 @@ tuning corner at 5.7 minutes, against the 15-minute limit.
      - 3
      - 1
      - 0.0
+   * - spec/supply_ramp
+     - 2
+     - 175
+     - 5.2
    * - spec/tuning
      - 3
-     - 339
-     - 16.4
+     - 366
+     - 17.9
    * - spec/wake
      - 30
-     - 36
-     - 15.0
+     - 37
+     - 16.2
    * - spec/wake_alt
      - 3
-     - 30
+     - 32
      - 1.4
    * - spec/wake_pulse
      - 3
-     - 97
-     - 4.6
+     - 103
+     - 4.7
    * - spec/wake_rails
      - 5
-     - 33
-     - 2.4
+     - 34
+     - 2.6
    * - total
-     - 61
+     - 93
      -
-     - 51.1
+     - 73.1
 
 
 Design failures
@@ -346,6 +523,26 @@ NMOS pair over 1.95 V at wake
    pair peaks at 1.67 V at fast over the wake samples of the CI run of 07ceb26, and the lowest-band wake at slow came from
    104.4 to 81.7 ns (``wake_alt``, commit 7d6b46f).
 
+Half-biased oscillator after a power-up with PD low
+   With both supplies ramped from 0 V to 1.62 V in 1 us and PD held low
+   (``supply_ramp`` deck at slow on commit efeee67, before the fix), PD_INT let
+   go near 0.9 V, READY rose near 1.33 V and turned the wake branch off while
+   VTAIL sat 40 mV under the reference node, because the reference current from
+   the kit PMOS mirror still rose with the supply. VTAIL then crept back through
+   the filter, and 300 ns after the ramp the swing was 1.41 Vpp against 2.12 Vpp
+   from a wake with the supply up. A supply-good level would have to trip above
+   the supply at which the reference stops moving and below 1.62 V at every
+   corner, which no threshold-based detector can do. The bias instead holds
+   PD_INT while the supply rises steeply: a 1 pF MIM from VDD feeds a diode
+   whose current, mirrored four times, is compared with one eighth of IB_DET.
+   The comparison also holds PD_INT while IREF is absent, and with VDD steady
+   the detector carries no current. ``make block BENCH=bias_ramp`` gives PD_INT
+   released 91 ns (slow), 56 ns (tt) and 35 ns (fast) after the end of a 1 us
+   ramp. A ramp that takes up to 3 us at slow, 2 us at tt or 1 us at fast is
+   held to its end, and a 2 us ramp at fast is let go at 1.33 V. A slower ramp finishes the
+   wake while the supply still rises, and its swing reaches the settled value
+   only through the filter, over microseconds; no row judges that case.
+
 Detector and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -367,6 +564,14 @@ Detector sleep current
    L = 0.25 um, and the two blocks leak under 1 nA. The leak is the pfet's: at
    ff and 85 C a 0.15 um pfet_01v8 leaks about 44 nA per um, while the nfet at
    0.15 um and either device at 0.25 um leak only pA per um.
+
+Threshold spread wider than planned
+   The ready_threshold bench (CI run of commit d67e20c) gives a mean of
+   0.870 Vpp at tt, 0.761 Vpp at slow and 0.940 Vpp at fast, with a sigma of
+   about 30 mVpp in each corner's 10 samples, against the 20 mVpp (60 mVpp at
+   3 sigma) of the plan. The 30 samples still lie inside the 0.66 to 1.04 Vpp
+   window, and 10 samples at the ss_passives_low crossing reach 0.626 Vpp.
+   Ten samples give only a rough sigma, and the spread is left as it is.
 
 PMOS-input comparator
    An NMOS pair would need its inputs near 0.8 V, which puts the follower gates
@@ -486,6 +691,39 @@ Settling artefacts in the tuning sweep
    drift check of 0.1% between two windows, ten times the 0.01% that counts as
    a rising step, so a slow settling tail can still show as a rise. On the
    present circuit no corner shows one.
+
+Clock bench at a crossing came up with the bank held off
+   At ss_lowv_hot on commit efeee67 the clock bench gave 2.426 GHz and
+   2.006 Vpp for code 7 at VTUNE 1.5 V, where core_osc gives 2.086 GHz. Its
+   operating point had put PD_INT at 0.74 V, a mid-rail DC solution of the loop
+   through the timer ramps, and from there BIAS_OK fell and SETTLE held every
+   band switch off through the 42 ns run. A real start comes from sleep or a
+   supply ramp and can't reach that point, but every bench that starts from the
+   awake operating point can. The harness now gives the operating point the
+   guess PD_INT = 0 (``.nodeset``), and the same run then gives 2.094 GHz.
+   The bias with its supply-ramp hold found the released point in the clock
+   bench at every CI corner and at three crossings without the guess, but in
+   the CI run of commit dbb2a37 the startup bench at slow came up in the same
+   wrong state: 2.416 GHz and a start-up margin of 3.23 for the lowest band.
+   With the guess (commit d67e20c) it gives 2.079 GHz and 2.35.
+
+READY threshold bench stopped at READY
+   The threshold deck ends its transient with ``stop when`` once READY passes
+   0.9 VDD, which halves the run, and ngspice then prints "doAnalyses: Too many
+   iterations without convergence". A run to the end gave the same waveform up
+   to that point (largest difference 0.0), so the line is not a failure. The
+   deck's comment says so.
+
+Sweep parameter not seen inside an expression
+   ``signoff sim --at slope=...`` refused the threshold deck because the deck
+   used ``slope`` only inside another ``.param`` expression. The ramp's
+   expression now sits on the swing source's own line, where the parameter is
+   seen.
+
+Threshold deck needed the bit-driver subcircuit
+   The threshold deck loads VBANK, VBANK_LO and SETTLE with three real bit
+   drivers. signoff supplies only the blocks that a deck instantiates, so the
+   deck includes ``cells/satlo_core.spice`` for ``satlo_core_bit``.
 
 Parts not built yet
 -------------------

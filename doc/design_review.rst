@@ -26,20 +26,25 @@ First review
      - critical
      - Typical union widened to 2.24 to 2.66 GHz, bank step 85 fF, varactor
        span at least 125 fF.
-     - tuning bench at every corner (coverage_low, coverage_high). Lowest frequency 2.330 GHz (fast), highest 2.588 GHz (slow); both met.
+     - tuning bench at every corner (coverage_low, coverage_high). Lowest
+       frequency 2.336 GHz (fast), highest 2.576 GHz (slow); both met.
    * - 2
      - Band overlap shrinks at slow, where the MIM step grows and gate oxide
        does not.
      - major
      - Varactor span at least 1.45 LSB.
-     - band_overlap at every corner. Least overlap 33.9% at slow, 69.5% at fast; met.
+     - band_overlap at every corner. Least overlap 54.7% at slow, 59.3% at
+       fast; met.
    * - 3
      - Headroom of a directly coupled complementary stack at ss, -40 C,
        1.62 V.
      - critical
      - NMOS pair cross-coupled through MIM with gates on VGN from a replica.
      - core_startup and tank_swing at slow at both temperatures, and the
-       clock bench's tail and NMOS V_DS. Start-up margin 2.38 to 2.46, least at slow; tank swing 1.39 Vpp at slow at both -40 C and 85 C; tail V_DS 0.29 V and NMOS V_DS at the zero crossing 0.43 V at slow and -40 C.
+       clock bench's tail and NMOS V_DS. Start-up margin 2.35 to 2.47, least
+       at slow; tank swing 1.375 Vpp at slow and -40 C and 1.409 Vpp at 85 C;
+       tail V_DS 0.29 V and NMOS V_DS at the zero crossing 0.42 V at slow and
+       -40 C.
    * - 4
      - False READY at wake from the tank's common-mode step, and a bias that
        then finishes through its own filter resistor.
@@ -47,25 +52,36 @@ First review
      - AC-coupled detector with equalised hold caps, READY blanked until
        BIAS_OK, wake branch opened on READY_INT after BIAS_OK.
      - wake bench with 10 mismatch samples at every corner (ready_guard,
-       wake_time), and the project row ready_guard_pd_pulse. READY rose at no less than 1.30 Vpp over 30 samples; wake time 52 to 107 ns; met.
+       wake_time), and the project row ready_guard_pd_pulse. READY rose at
+       no less than 2.00 Vpp over 30 samples, and 1.29 Vpp with PD pulsed;
+       wake time 42.0 to 72.2 ns; met.
    * - 5
      - READY threshold against the poly corner and mismatch.
      - major
      - Threshold 0.85 Vpp, 3-sigma offset at most 15 mV at the detector,
        window 0.66 to 1.04 Vpp.
-     - ready_guard samples at every corner. Least swing at a READY rise 1.30 Vpp (slow). On a steady swing the detector bench places the threshold at 0.82 to 0.86 Vpp over the corners, with a 3-sigma spread of about 37 mVpp in 10 samples each (``make block BENCH=detector_ready``, not part of CI).
+     - ready_threshold with 10 samples at every corner (finding 12 below):
+       the threshold lies at 0.730 to 0.981 Vpp, inside the 0.66 to
+       1.04 Vpp window, with a spread of about 30 mVpp (sigma) in each
+       corner's samples, larger than the plan's 20 mVpp.
    * - 6
      - Bias filter against wake time and noise.
      - major
      - Wake branch at ten times IREF, large filter capacitor with a small
        resistor, BIAS_OK at 0.3% of V_GS.
      - wake_time at every corner. The phase-noise term through pushing is
-       not run, because the model is not built (pending). Wake time at most 107 ns against 200 ns; the 100 ns stretch row is missed at slow. The wake branch settles VTAIL 6 to 9 mV off its final level at slow and fast, more than the 0.3% that BIAS_OK assumes; this is open and kept in ``doc/design_notes.rst``.
+       not run, because the model is not built (pending). Wake time at most
+       72.2 ns against 200 ns, and the 100 ns stretch row is met. The wake
+       branch settles VTAIL 6 to 9 mV off its final level at slow and fast,
+       more than the 0.3% that BIAS_OK assumes; this is open and kept in
+       ``doc/design_notes.rst``.
    * - 7
      - CI time of the first budget.
      - major
      - Preset tank and filter node, 300 ns wake runs, short faulted benches.
-     - Wall time of every CI run, printed by ``.ci/run``. The spec check of that run took 1441 s of wall time on 8 cores, and the whole of ``.ci/run`` 1453 s.
+     - Wall time of every CI run, printed by ``.ci/run``. The spec check of
+       that run took 654 s of wall time on 8 cores, and the whole of
+       ``.ci/run`` 671 s and 71.6 CPU-minutes.
    * - 8
      - Oxide stress on an off bank switch at ff, 1.98 V.
      - major
@@ -73,9 +89,8 @@ First review
        from the same divider, because with source and drain at VSS their
        gate saw the full 1.98 V.
      - project row device_voltage on the clock bench at fast. With on
-       switches at VSS it gave 1.995 V (commit 6487224); with VBANK_LO,
-       ``signoff sim signoff/satlo.toml clock --corner fast`` gives 1.848 V;
-       met.
+       switches at VSS it gave 1.995 V (commit 6487224); with VBANK_LO it
+       gives 1.879 V; met.
 
 Second review
 -------------
@@ -120,9 +135,8 @@ Second review
        PD high for 20 ns at 60 ns (mid-wake), and after READY for 1 ns, 3 ns
        and 50 ns. The first cut, which cleared the two flags only while PD
        was high, raised READY at 0.43 Vpp after the 1 ns pulse at slow. With
-       PD_INT, ``signoff sim signoff/satlo.toml wake_pulse --corner slow``
-       gives a least swing at a READY rise of 1.35 Vpp; met. Pulses shorter
-       than 1 ns are not run.
+       PD_INT the least swing at a READY rise is 1.29 Vpp (slow); met.
+       Pulses shorter than 1 ns are not run.
    * - 4
      - The model has no path for noise behind the bias filter, and that noise
        is common-mode across the balanced tank in ``.noise``.
@@ -139,7 +153,7 @@ Review of the first circuit
 
 The first whole circuit was reviewed by reading its netlists, benches and notes,
 with short runs of mode changes and bad inputs at one corner each. Unless a row
-says otherwise, its figures come from the clean-clone CI run of commit 07ceb26
+says otherwise, its figures come from the clean-clone CI run of commit d67e20c
 (``signoff run signoff/satlo.toml``, on the schematic).
 
 .. list-table::
@@ -173,8 +187,8 @@ says otherwise, its figures come from the clean-clone CI run of commit 07ceb26
        a 10 pF reservoir. The wake measurement fits the swing over its
        settling window and refuses a run that moves more than 1% per 100 ns.
      - wake (code 0, VTUNE 0.1 V, the worse setting at slow) with 10 samples
-       at every corner: wake time 42.0 to 72.8 ns, least swing at READY
-       2.00 Vpp; wake_alt (code 7, VTUNE 1.5 V) without samples: 52.0 to
+       at every corner: wake time 42.0 to 72.2 ns, least swing at READY
+       2.00 Vpp; wake_alt (code 7, VTUNE 1.5 V) without samples: 52.1 to
        83.8 ns, least swing at READY 1.30 Vpp. The test
        test_still_rising_swing_fails refuses a swing that still grows. On the
        old bank bias the same measurement refused the slow code 0 run at
@@ -190,16 +204,25 @@ says otherwise, its figures come from the clean-clone CI run of commit 07ceb26
      - Project rows wake_device_voltage (wake, 10 samples at every corner)
        and wake_device_voltage_lowest_band (wake_alt), which cover every MOS
        of the core over sleep, the wake and awake. Met at tt and slow (least
-       margin 95 mV at tt). At fast they miss by 14.5 and 26.3 mV, because
+       margin 95 mV at tt). At fast they miss by 15.0 and 24.9 mV, because
        the bit drivers' logic overshoots the 1.98 V supply on its own edges;
        pending after three attempts. The pairs, varactors and bank switches
-       stay within 1.98 V at fast (varactor 1.78 V, NMOS pair 1.67 V).
+       stay within 1.98 V at fast (varactor 1.78 V, NMOS pair 1.67 V in the
+       CI run of 07ceb26).
    * - 12
      - The READY guard can't fail for a wrong threshold, because the swing
        crosses the window in 3.3 ns.
      - major
      - None to the circuit. The threshold must be shown on a slow ramp.
-     - Not built yet; listed in ``signoff/pending`` as ready_threshold_ramp.
+     - ready_threshold bench: the real bias, detector and comparator, each
+       tank side driven through 115 Ohm at 2.45 GHz on a falling common mode,
+       the swing ramped at 0.4 mVpp/ns after BIAS_OK, 10 samples at every
+       corner. Project rows ready_threshold_min (at least 0.6 Vpp) and
+       ready_threshold_max (at most 1.23 Vpp, 90% of 1.375 Vpp, the least
+       settled swing at slow): 0.730 Vpp (slow) to 0.981 Vpp (fast); met.
+       Halving the slope once at tt moved the figure 0.48%. At the crossings
+       (``make crossings``) the least is 0.626 Vpp over 10 samples at ss with
+       low res and cap.
    * - 13
      - A live band change to a lower code left the newly off units unbiased,
        and 150 ns after a change from 7 to 0 at slow the frequency was 1.3% low.
@@ -212,8 +235,18 @@ says otherwise, its figures come from the clean-clone CI run of commit 07ceb26
      - After a supply ramp with PD low, READY stays high on a half-biased
        oscillator.
      - major
-     - A supply-good reset that holds PD_INT until the supply is in range.
-     - Not built yet; listed in ``signoff/pending`` as power_up_pd_low.
+     - The bias holds PD_INT while the supply rises steeply: a 1 pF MIM from
+       VDD into a diode, mirrored four times against one eighth of IB_DET. A
+       power-up with PD low then runs the normal wake after the ramp, on a
+       reference that has stopped moving, and the detector carries no current
+       with VDD steady.
+     - supply_ramp bench (both supplies from 0 V in 1 us, PD low, code 0 at
+       VTUNE 0.1 V, settled swing from a wake in the same bench): project row
+       power_up_time 130.4 ns after the ramp at slow and 68.2 ns at fast, and
+       ready_guard_power_up 2.08 Vpp at the one READY rise; met. Sleep current
+       0.896 uA at fast, unchanged. The bias_ramp block bench holds PD_INT to
+       the end of a 1 us ramp at every corner and crossing, and while IREF is
+       absent; a 2 us ramp at fast is let go at 1.33 V, and no row judges it.
    * - 15
      - VTUNE at the rail over-stresses the varactors (2.46 V during the wake
        at tt with VTUNE at 1.8 V).
@@ -221,8 +254,9 @@ says otherwise, its figures come from the clean-clone CI run of commit 07ceb26
      - The divided gate swing keeps the varactors within bound up to VTUNE
        1.65 V, which the README states as VTUNE's absolute maximum.
      - wake_rails bench (code 0). At VTUNE 1.65 V the varactor reaches
-       1.851 V at slow, 1.902 V at tt and 1.929 V at fast, and the row
+       1.851 V at slow and 1.906 V at tt (1.929 V at fast in the CI run of
+       07ceb26), and the row
        wake_device_voltage_vtune_max is met at tt and slow (fast misses by
-       7.9 mV through the bit-driver overshoot). At fast with VTUNE at 0 V
-       the margin is -11.3 mV (bit drivers), and at 1.98 V a varactor sees
+       8.3 mV through the bit-driver overshoot). At fast with VTUNE at 0 V
+       the margin is -11.4 mV (bit drivers), and at 1.98 V a varactor sees
        2.256 V; both are listed in ``signoff/pending``.
