@@ -37,9 +37,9 @@ RPD pds pd 1k
 
 * steer the operating point to the released reset
 * PD_INT and its timer ramps also balance at a mid-rail DC point, which the
-* operating point found at ss, 1.62 V, 85 C on an earlier bias. From there the
-* bias restarts its wake and holds the band switches off for about 50 ns. With
-* PD high the guess is overridden.
+* operating point found in the clock bench at ss, 1.62 V, 85 C and in the
+* startup bench at slow. From there the bias restarts its wake and holds the
+* band switches off for about 50 ns. With PD high the guess is overridden.
 .nodeset v(xdut.pd_int)=0
 
 * macro and its loads

@@ -145,7 +145,7 @@ bench with stand-ins for its neighbours (core_osc, core_startup, bias_wake,
 bias_ramp, buffer_drive, detector_ready), from `benches/blocks.toml`.
 `make crossings` runs each block's shortest bench, bias_ramp, ready_threshold
 and the clock bench once at the crossings of the supply and temperature ranges
-(`benches/crossings.toml`, outside CI, about 15 CPU-minutes); the design notes
+(`benches/crossings.toml`, outside CI, about 20 CPU-minutes); the design notes
 record the results. CI runs `.ci/run`, which installs what it needs, checks the
 tools, compares the locked files and calls `make test`.
 
