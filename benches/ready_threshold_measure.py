@@ -1,11 +1,11 @@
 """Swing at the detector input when READY first rises on a slowly ramped swing."""
 
 import argparse
-import math
 import os
 import sys
 
-from wake_measure import MeasureError, crossings, last_pd_fall, rising_edges, value_at, windowed_swing
+import wake_measure
+from wake_measure import MeasureError, crossings, last_pd_fall, line_fit, rising_edges, value_at, windowed_swing
 
 COLUMNS = ("time", "vd", "vc", "v(ready)", "v(vdd)", "v(pd)", "v(bias_ok)")
 AVERAGE_WINDOW = 2 / 2.45e9
@@ -13,34 +13,7 @@ SLOPE_SPAN = 50e-9
 
 
 def read_table(path):
-    """Read wrdata columns under their header line, one shared time scale."""
-    with open(path) as handle:
-        lines = [line.split() for line in handle]
-    lines = [fields for fields in lines if fields]
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-    names = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in names]
-    if missing:
-        raise MeasureError(f"{path}: header lacks {', '.join(missing)}")
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: expected {len(names)} fields, got {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from error
-        if not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}:{number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2:
-        raise MeasureError(f"{path}: no waveform")
-    if any(b <= a for a, b in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    return columns
+    return wake_measure.read_table(path, COLUMNS)
 
 
 def running_mean(time, signal, window=AVERAGE_WINDOW):
@@ -71,12 +44,10 @@ def first_at_or_above(time, signal, level, after):
 def slope_before(time, swing, start, end):
     """Least-squares slope of the swing over [start, end], in Vpp per second."""
     points = [(t, s) for t, s in zip(time, swing) if start <= t <= end]
-    if len(points) < 3:
+    fit = line_fit(points) if len(points) >= 3 else None
+    if fit is None:
         raise MeasureError("too few samples before READY for the swing slope")
-    mean_t = sum(t for t, _ in points) / len(points)
-    mean_s = sum(s for _, s in points) / len(points)
-    spread = sum((t - mean_t) ** 2 for t, _ in points)
-    return sum((t - mean_t) * (s - mean_s) for t, s in points) / spread
+    return fit[0]
 
 
 def measure(columns):

@@ -17,7 +17,7 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path):
+def read_table(path, required=COLUMNS):
     """Read wrdata columns under their header line, one shared time scale."""
     with open(path) as handle:
         lines = [line.split() for line in handle]
@@ -25,7 +25,7 @@ def read_table(path):
     if not lines:
         raise MeasureError(f"{path}: empty file")
     names = [name.lower() for name in lines[0]]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in required if name not in names]
     if missing:
         raise MeasureError(f"{path}: header lacks {', '.join(missing)}")
     columns = {name: [] for name in names}
@@ -123,18 +123,26 @@ def value_at(time, values, moment):
     return values[-1]
 
 
+def line_fit(points):
+    """Least-squares slope and mean value of (time, value) points, or None for one time."""
+    count = len(points)
+    mean_t = sum(t for t, _ in points) / count
+    mean_v = sum(v for _, v in points) / count
+    spread = sum((t - mean_t) ** 2 for t, _ in points)
+    if spread == 0:
+        return None
+    return sum((t - mean_t) * (v - mean_v) for t, v in points) / spread, mean_v
+
+
 def drift_pct(time, swing, start, end, span=DRIFT_SPAN):
     """Least-squares slope of the swing over [start, end], in percent of its mean per span."""
     points = [(t, s) for t, s in zip(time, swing) if start <= t <= end]
     if len(points) < 3:
         raise MeasureError("too few samples in the settling window")
-    count = len(points)
-    mean_t = sum(t for t, _ in points) / count
-    mean_s = sum(s for _, s in points) / count
-    spread = sum((t - mean_t) ** 2 for t, _ in points)
-    if mean_s <= 0 or spread == 0:
+    fit = line_fit(points)
+    if fit is None or fit[1] <= 0:
         raise MeasureError("no swing in the settling window")
-    slope = sum((t - mean_t) * (s - mean_s) for t, s in points) / spread
+    slope, mean_s = fit
     return 100.0 * slope * span / mean_s
 
 
