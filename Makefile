@@ -9,7 +9,7 @@ JOBS ?= 2
 CROSSING_BENCHES = core_osc core_startup bias_wake bias_ramp buffer_drive detector_ready ready_threshold clock
 CROSSINGS = ss_lowv_hot ff_lowv_hot ff_highv_cold tt_lowv tt_highv ss_passives_low ff_passives_high
 
-.PHONY: all sim block crossings signoff test lock clean
+.PHONY: all sim block crossings layout extract signoff test lock clean
 
 all: test
 
@@ -45,7 +45,17 @@ crossings:
 	fi; \
 	echo "every crossing run finished"
 
-signoff:
+# Draw the core
+layout:
+	$(PYTHON) layout/satlo_core.py --out build/layout/satlo_core.gds
+
+# Extract the drawn core and fold its fingers for the transistor runs
+extract: layout
+	signoff extract layout/extract.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/satlo_core.spice \
+	  build/extracted/satlo_core.merged.spice --schematic cells/satlo_core.spice --cell satlo_core
+
+signoff: extract
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \

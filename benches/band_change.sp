@@ -1,6 +1,7 @@
 satlo band change bench
 .include $ROOT/cells/satlo.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/awake.spice
 
 * mid tuning, where a band search parks VTUNE
 .param code=7 vtune=0.8 code_next=0 t_code=350n

@@ -1,6 +1,7 @@
 satlo clock bench
 .include $ROOT/cells/satlo.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/awake.spice
 
 .param code=7 vtune=1.5
 VPD pds 0 0

@@ -40,6 +40,7 @@ RPD pds pd 1k
 * operating point found in the clock bench at ss, 1.62 V, 85 C and in the
 * startup bench at slow. From there the bias restarts its wake and holds the
 * band switches off for about 50 ns. With PD high the guess is overridden.
+* Benches that start awake also include benches/awake.spice, which holds it.
 .nodeset v(xdut.pd_int)=0
 
 * macro and its loads

@@ -1,6 +1,7 @@
 satlo start-up bench
 .include $ROOT/cells/satlo.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/awake.spice
 
 * lowest band, awake
 .param code=7 vtune=1.5

@@ -1,6 +1,7 @@
 satlo tuning bench
 .include $ROOT/cells/satlo.spice
 .include $ROOT/benches/harness.spice
+.include $ROOT/benches/awake.spice
 
 .param code=0 vtune=0.1
 VPD pds 0 0

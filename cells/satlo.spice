@@ -21,9 +21,10 @@ xcmp HOLD REF IB_CMP PD_INT BIAS_OK READY READY_INT VDD VSS satlo_comparator
 
 * estimated wire loads
 * Remove a block's entries when its drawn layout replaces the schematic, because
-* the extraction then carries its own wiring.
-cwtp TANKP VSS 30f
-cwtn TANKN VSS 30f
+* the extraction then carries its own wiring. The tank entries stand for the
+* leads from the drawn core to the coil, the buffer and the detector.
+cwtp TANKP VSS 10f
+cwtn TANKN VSS 10f
 cwvt VTAIL VSS 20f
 cwvg VGN VSS 10f
 cwvb VBANK VSS 10f

@@ -70,8 +70,8 @@ XRV1 varp VSS VSS sky130_fd_pr__res_high_po w=1 l=12   $ gate recovers from the 
 XRV2 varn VSS VSS sky130_fd_pr__res_high_po w=1 l=12   $ gate recovers from the wake step in about 10 ns, corner above 1 MHz keeps its noise low
 
 * add the fixed tank cap in both plate orientations
-XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6   $ f_max 2.58 GHz at slow, f_min 2.34 GHz at fast
-XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6   $ f_max 2.58 GHz at slow, f_min 2.34 GHz at fast
+XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8   $ extracted core: f_max 2.57 GHz at slow, f_min 2.34 GHz at fast
+XCF2 TANKN TANKP sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8   $ extracted core: f_max 2.57 GHz at slow, f_min 2.34 GHz at fast
 
 * buffer the band code
 XBIT0 B0 gate0 bias0 VBANK VBANK_LO SETTLE VDD VSS satlo_core_bit
