@@ -13,7 +13,7 @@ CROSSINGS = ss_lowv_hot ff_lowv_hot ff_highv_cold tt_lowv tt_highv ss_passives_l
 
 all: test
 
-sim:
+sim: extract
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 block:

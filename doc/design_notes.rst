@@ -725,6 +725,92 @@ Threshold deck needed the bit-driver subcircuit
    drivers. signoff supplies only the blocks that a deck instantiates, so the
    deck includes ``cells/satlo_core.spice`` for ``satlo_core_bit``.
 
+Layout
+~~~~~~
+
+Band edges moved out on the extracted core
+   The first extraction (commit ed8cf77's drawing with 17.6 um fixed MIMs) put
+   432 fF of wiring on TANKP: 93 fF to TANKN, 72 fF to VSS, 68 fF to VDD, 50 fF
+   to varp, 48 fF to gaten2, 13 fF to the tail and about 12 fF to the node
+   under each bank unit. A 10 x 10 um MIM drawn alone extracts with 9.4 fF
+   between its plates besides the device itself, so every MIM grows by about
+   0.09 fF/um2, and the pairs' drain straps add the rest. On a two-point copy
+   of ``benches/core.sp`` (code 0 at VTUNE 0.1 V, code 7 at VTUNE 1.5 V) the
+   highest frequency at slow fell from 2.584 GHz on the schematic to
+   2.398 GHz, and the lowest at fast from 2.346 to 2.232 GHz. The fixed MIMs
+   were cut to 15.8 um, which gives 2.569 and 2.341 GHz extracted, about the
+   schematic's margins at both ends. Narrowing the trunks over the empty part
+   of the columns took only 14 fF off TANKP to VSS and was not kept.
+
+Operating point lost on the extracted core
+   The clock bench at tt and -40 C found no operating point on the extracted
+   core: gmin and source stepping failed and ngspice fell back to its
+   transient operating point, which had not finished after 14 minutes. On the
+   schematic the same deck converged, but to the mid-rail DC point of PD_INT
+   and its timer ramps (PD_INT 0.79 V, SETTLE at VDD, every band switch off)
+   despite the ``.nodeset`` guess. Benches that start awake (clock, tuning,
+   band_change, startup) now include ``benches/awake.spice``, whose ``.ic``
+   holds PD_INT low and the ramps at VDD through the operating point, and the
+   same bench then converges at once on both netlists with SETTLE low.
+
+One device per finger slowed the runs
+   Magic extracts every finger as its own device, 391 MOS in all, against
+   about 60 in the schematic. ``layout/merge_fingers.py`` folds the fingers
+   that share model, size and nets into one instance with m, 50 instances,
+   and keeps every resistor, MIM and capacitor of the extraction, and both
+   configurations sign off on that file through the core's ``extracted`` key.
+   The clock bench at tt then takes 27 s of wall time for its three runs
+   (76 s of CPU time).
+
+Bank nets without names
+   The units of one bit are alike, so the extraction kept the schematic's
+   names only for the unit nodes of bit 0 and every probe of xu1a, xu2a and the
+   others failed. The script labels each unit's nodes in the top cell
+   (xu2a_left and so on), and ``merge_fingers.py`` turns each INSTANCE_NET name
+   of a schematic instance into INSTANCE.NET, so that the benches' probes such as
+   ``v(xdut.xcore.xu0.left)`` reach the extracted nets.
+
+MIM contact under via4
+   Magic flagged via3.1 + 2 * via3.4 (MIM contact width below 0.32 um) on every
+   10 x 10 um MIM with via4 over its top plate, because its MIM contact and via4
+   share met4 and may not overlap once grown by their enclosures. Via4 stands in
+   rows 3.2 um apart on each top plate and the via3 cuts keep 0.4 um clear of
+   them.
+
+Fixed-cap plate too near the other MIM
+   Magic wants 1.34 um between a MIM and unrelated met3 (capm.11), where the
+   KLayout deck wants 0.5 um, so each fixed cap's plate tab ends 1.4 um short
+   of the other MIM.
+
+Cut arrays off the grid
+   The first ``cuts()`` rounded every cut to the 5 nm grid on its own, so an
+   array that started half a step off the grid alternated 0.395 and 0.405 um
+   pitches (via2.2, via3.2) or put contacts 0.165 um apart (licon.2, mcon.2).
+   It now places the array on whole grid steps from one rounded origin.
+
+Wide straps need wider spaces
+   Drain straps and bank buses over 3 um tall count as wide metal, which needs
+   0.28 um (met2) to 0.4 um (met3, met4) of space. They are drawn 2.9 um tall.
+
+Narrow strips and gate pads
+   A via1 needs 0.055 um of side enclosure, which the 0.23 um strip met1 can't
+   give, so strips that take a via1 are drawn 0.26 um wide. The 0.4 um gate
+   pad left too little space to the source strips at l = 0.15 um, so the pairs
+   use a 0.26 um pad under one npc strip along the bar.
+
+Latch-up distance in the varactor well
+   Magic's LU.3 flagged the varactor rows more than 15 um from an ntap when the
+   well had one tap row at its top. It has a second row at its bottom.
+
+Tank paths over the allowance
+   The first drawing printed 0.327 Ohm from the coil pin to the NMOS pair
+   (a 2.25 um strap on met3 and met4, 21.5 um long) and 0.270 Ohm to the fixed
+   caps' crossed plates (four via4 on a 1.5 um island), against the 0.25 Ohm
+   allowance. The trunk now runs on over every drain strap with a row of via4,
+   and the met5 gap steps across the axis at the fixed caps so that each
+   crossed plate lands on a 5.2 um island with three via4 columns. The largest
+   path is now 0.222 Ohm.
+
 Parts not built yet
 -------------------
 

@@ -464,7 +464,6 @@ def draw_pairs(y0):
 
 # varactors
 
-VARACTOR_HEIGHT = 24.0
 VARACTOR_ROWS = (15, 15, 14)
 VARACTOR_PITCH = 1.3
 VARACTOR_INNER = 1.5
@@ -481,7 +480,7 @@ def varactor_half(side, y0):
     straps = []
     for (ry, bar), fingers in zip(rows, VARACTOR_ROWS):
         rx = x0 + (VARACTOR_ROWS[0] - fingers) * VARACTOR_PITCH if side < 0 else x0
-        strips, (gx, gy), xr = mos(rx, ry, finger, length, fingers, "psdm", bar=bar)
+        strips, (_, gy), xr = mos(rx, ry, finger, length, fingers, "psdm", bar=bar)
 
         # contact every finger's gate, because the gate carries tank current
         centres = [rx + 0.3 + length / 2 + i * VARACTOR_PITCH for i in range(fingers)]
@@ -881,7 +880,7 @@ def fixed_caps(y):
     split = y + FIXED_SIZE / 2
     for side, name in ((-1, "XCF1"), (1, "XCF2")):
         x1 = FIXED_X if side > 0 else -FIXED_X - FIXED_SIZE
-        plate, top_plate, vias = mim(x1, y, FIXED_SIZE, FIXED_SIZE, via4=True)
+        _, _, vias = mim(x1, y, FIXED_SIZE, FIXED_SIZE, via4=True)
 
         # carry the bottom plate across the axis, XCF1 low and XCF2 high
         # Each tab stops 1.4 um short of the other capm, because Magic wants 1.34 um
