@@ -121,6 +121,8 @@ You need these on the PATH:
 | `signoff` | the project's sign-off command; it runs the benches at every corner and judges each row of the specification |
 | ngspice 45 | every simulation, with the SKY130 kit under `$PDK_ROOT` |
 | Python 3 with pytest | the bench measurements and their tests |
+| Python 3 with the `klayout` module | the core's layout script and its picture |
+| Magic and netgen | DRC, LVS and extraction, run by `signoff` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
 means that everything that failed stands in `signoff/pending`.
@@ -138,6 +140,12 @@ configuration in `signoff/`:
 
     make test
 
+`make layout` draws the core into `build/layout/satlo_core.gds` and prints the
+resistance of its tank paths. `make extract` then extracts it with Magic and
+folds its fingers into `build/extracted/satlo_core.merged.spice`, the netlist
+that every whole-macro bench and `signoff/satlo_core.toml` simulate; `make sim`
+and `make signoff` run both steps first.
+
 `make sim BENCH=NAME CORNER=tt|slow|fast` runs any one bench (clock, tuning, wake,
 wake_alt, wake_rails, wake_pulse, band_change, supply_ramp, ready_threshold,
 sleep, startup, buffer_loop). `make block BENCH=NAME CORNER=tt` runs a block
@@ -153,8 +161,9 @@ tools, compares the locked files and calls `make test`.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one hand-written SPICE subcircuit per block, and the top level `satlo.spice` with the estimated wire loads |
+| `cells/` | one hand-written SPICE subcircuit per block, and the top level `satlo.spice` with the estimated wire loads between blocks |
+| `layout/` | the core's klayout.db script, the finger-folding step for its extraction and the extraction configuration |
 | `benches/` | plain ngspice decks, the shared harness, and the measurement scripts that the decks' post steps call |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts, their cases, and the planted faults |
 | `doc/` | the design review table, the design notes, and the datasheet curves and the CI time table with their generators |
