@@ -132,7 +132,9 @@ high res and cap (ff_passives_high). The clock, bias_wake, bias_ramp and
 ready_threshold figures come from runs on the cells and benches of commit
 dbb2a37, and the core_osc, core_startup, buffer_drive and detector_ready
 figures from runs on commit fe681e8, whose cells for those blocks are the
-same. The READY threshold was
+same. These runs came before the core was drawn and used its
+schematic, and they were not run again on the extracted core.
+The READY threshold was
 also run with 10 mismatch samples at the two passive crossings.
 
 .. list-table::
@@ -285,18 +287,134 @@ corners, and no row judges them:
   against the plan's 0.66 to 1.04 Vpp window. That ramp is too steep to read
   the threshold; the ready_threshold deck, at 0.4 mVpp/ns, gives the row above.
 
+Drawn core
+----------
+
+``layout/satlo_core.py`` draws the core as plain layer boxes with klayout.db and
+writes ``build/layout/satlo_core.gds``, 115.2 x 204.2 um (23,540 um2). The centre
+column holds, from the bottom, the tail, the NMOS and PMOS pairs, the varactors,
+the fixed MIMs, the three bit drivers and the seven bank rows. Each tank node
+has a column of the MIMs whose top plate it is (the NMOS coupling cap, the
+varactor coupling cap and the seven bank units) under a met5 trunk 29.4 um wide,
+TANKP on the left and TANKN on the right, and the bottom plates reach towards
+the axis. The VSS (met1) and VDD (met2) rails run in the gap between the
+columns and the centre, and a ptap ring on VSS surrounds the core.
+
+The NMOS pair is one row ABBA ABBA ABBA and the PMOS pair two rows, ABBA over
+BAAB, each with dummies at the row ends. The tail lies on the axis under the
+pairs. The varactors, the coupling caps, the bank units and the unit resistors
+mirror about the axis. The two fixed MIMs stand side by side, each plate
+tab crossing the axis to the other trunk, so the pair is symmetric by a half
+turn. The bank rows run XU2A, XU1A, XU2B, XU0, XU2C, XU1B, XU2D from the bottom,
+so every bit's centroid lies on the middle row. Each unit resistor (0.69 x
+105 um) is seven straight 15 um segments joined by met1, which LVS merges back.
+
+Tank wiring
+~~~~~~~~~~~
+
+The script prints the resistance of each tank path of one side from its own
+widths, lengths and cut counts, with the kit's sheet and cut resistances from
+Magic's technology file (met1 and met2 0.125, met3 and met4 0.047, met5
+0.029 Ohm per square; via1 4.5, via2 and via3 3.41, via4 0.38 and the MIM
+contact 4.5 Ohm per cut). A path runs from the coil pin on the trunk, 98 um up,
+to the tank-side terminal of its device. The figures below are those that
+``make layout`` printed in the CI run named in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path, TANKP side
+     - Ohm
+   * - PMOS pair drains
+     - 0.130
+   * - NMOS pair drains
+     - 0.222
+   * - NMOS coupling cap, top plate
+     - 0.093
+   * - varactor coupling cap, top plate
+     - 0.056
+   * - bank units 0 to 6, top plates
+     - 0.057 to 0.135
+   * - fixed caps, top plate
+     - 0.065
+   * - fixed caps, crossed bottom plate
+     - 0.141
+
+The largest, 0.222 Ohm, stays below the 0.25 Ohm series allowance between coil
+and core in ``cells/satlo.spice``, and ``tests/test_tank_allowance.py`` draws
+the core and holds the allowance to the printed figure. Behind each bank MIM the
+met2 bus from its plate to its switch adds 1.30 Ohm in series with the switch,
+which no path above counts.
+
+The C-only extraction with the allowance was set against Magic's RC extraction
+once, outside CI, with ``parasitics = "rc"`` and the allowance taken out
+(``signoff sim`` of a scratch copy of ``signoff/satlo_core.toml`` and
+``benches/core.sp`` on the drawing of commit ed8cf77). The RC netlist has
+10,413 resistors and 391 MOS fingers. Its runs for code 0 at VTUNE 0.1 V
+finished, and those for code 7 had not finished when signoff's 30-minute limit
+ended them, so only code 0 is compared.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code 0, VTUNE 0.1 V
+     - tt
+     - slow
+     - fast
+   * - swing, C-only with 0.25 Ohm (Vpp)
+     - 2.469
+     - 2.263
+     - 2.479
+   * - swing, RC without the allowance (Vpp)
+     - 2.254
+     - 2.025
+     - 2.204
+   * - frequency, C-only with 0.25 Ohm (GHz)
+     - 2.681
+     - 2.570
+     - 2.783
+   * - frequency, RC without the allowance (GHz)
+     - 2.666
+     - 2.553
+     - 2.764
+
+The RC extraction gives 9 to 11% less swing and 0.6 to 0.7% less frequency.
+The allowance stands for the tank wiring, and the rest of the loss lies inside
+the devices, where the RC extraction adds contact, local-interconnect and poly
+resistance (the varactor gates, the pair gates and the switch nodes). At the
+same ratio the least swing of the rows, 1.38 Vpp (tank_swing at slow), would
+be about 1.24 Vpp, above the 0.8 Vpp limit and above the 1.11 Vpp that READY
+needs (90% of 1.23 Vpp), and the highest band at slow would be about
+2.55 GHz against 2.52 GHz. No row judges the RC figures.
+
+Extraction in the transistor runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make extract`` runs ``signoff extract layout/extract.toml``, which checks LVS
+and writes Magic's C-only netlist, and then ``layout/merge_fingers.py``, which
+folds the 391 MOS fingers into 50 instances with m, keeps every resistor, MIM
+and wiring capacitor, and gives the nets of subcircuit instances their
+schematic names (xu0.left for xu0_left). Both configurations name that file
+as the core's ``extracted`` netlist, and signoff checks that it matches the
+schematic and carries Magic's capacitance. On it the clock bench at tt runs in
+27 s for its three runs.
+
 CI time
 -------
 
-The table below comes from the clean-clone ``.ci/run`` of commit d67e20c on an
-8-core machine, which took 671 s of wall time. It was written by
+The table below comes from the clean-clone ``.ci/run`` of commit c036d6f on an
+8-core machine, which took 858 s of wall time. It was written by
 ``python3 doc/cpu_table.py`` from that run's ``build/signoff/satlo`` folder, and
 it gives each single-threaded ngspice run's time from its deck being written to
 its log's last write, which with no more runs than cores is its CPU time. The
-shell's own count for the whole of ``.ci/run`` was 71.6 CPU-minutes of user time
-and 0.5 of system time, against the 180 CPU-minute budget. The longest run is a
-tuning corner at 6.1 minutes, against the 15-minute limit. The READY threshold
-bench adds 11.7 minutes in 30 runs and the supply-ramp bench 5.2 minutes in two.
+shell's own count for the whole of ``.ci/run`` was 88.8 CPU-minutes of user time
+and 0.6 of system time, against the 180 CPU-minute budget. The longest run is a
+tuning corner at 7.9 minutes, against the 15-minute limit. The core's own
+configuration, ``signoff/satlo_core.toml``, adds 0.9 minutes in three core
+bench runs (19 s at the longest), and its DRC, LVS and extraction take about
+10 s. Every whole-macro run is on the extracted core, which made the wake,
+tuning and band-change benches 14 to 40% slower than on the schematic in the
+CI run of commit d67e20c (73.1 minutes in all there).
 
 .. list-table::
    :header-rows: 1
@@ -305,26 +423,26 @@ bench adds 11.7 minutes in 30 runs and the supply-ramp bench 5.2 minutes in two.
      - Runs
      - Longest run (s)
      - All runs (min)
-   * - faults/nmos_coupling_same_side/run/spec/startup
+   * - faults/tail_reference_three_units/run/spec/startup
      - 3
      - 1
      - 0.0
    * - spec/band_change
      - 2
-     - 334
-     - 10.7
+     - 379
+     - 12.2
    * - spec/buffer_loop
      - 3
      - 0
      - 0.0
    * - spec/clock
      - 5
-     - 32
-     - 2.5
+     - 35
+     - 2.7
    * - spec/ready_threshold
      - 30
-     - 34
-     - 11.7
+     - 32
+     - 11.6
    * - spec/sleep
      - 1
      - 1
@@ -335,32 +453,32 @@ bench adds 11.7 minutes in 30 runs and the supply-ramp bench 5.2 minutes in two.
      - 0.0
    * - spec/supply_ramp
      - 2
-     - 175
-     - 5.2
+     - 205
+     - 6.2
    * - spec/tuning
      - 3
-     - 366
-     - 17.9
+     - 472
+     - 23.2
    * - spec/wake
      - 30
-     - 37
-     - 16.2
+     - 51
+     - 22.6
    * - spec/wake_alt
      - 3
-     - 32
-     - 1.4
+     - 39
+     - 1.8
    * - spec/wake_pulse
      - 3
-     - 103
-     - 4.7
+     - 132
+     - 6.0
    * - spec/wake_rails
      - 5
-     - 34
-     - 2.6
+     - 41
+     - 3.2
    * - total
      - 93
      -
-     - 73.1
+     - 89.5
 
 
 Design failures
@@ -729,9 +847,9 @@ Layout
 ~~~~~~
 
 Band edges moved out on the extracted core
-   The first extraction (commit ed8cf77's drawing with 17.6 um fixed MIMs) put
-   432 fF of wiring on TANKP: 93 fF to TANKN, 72 fF to VSS, 68 fF to VDD, 50 fF
-   to varp, 48 fF to gaten2, 13 fF to the tail and about 12 fF to the node
+   The first extraction of the drawing, with 17.6 um fixed MIMs and not
+   committed, put 432 fF of wiring on TANKP: 93 fF to TANKN, 72 fF to VSS,
+   68 fF to VDD, 50 fF to varp, 48 fF to gaten2, 13 fF to the tail and about 12 fF to the node
    under each bank unit. A 10 x 10 um MIM drawn alone extracts with 9.4 fF
    between its plates besides the device itself, so every MIM grows by about
    0.09 fF/um2, and the pairs' drain straps add the rest. On a two-point copy
@@ -810,6 +928,18 @@ Tank paths over the allowance
    and the met5 gap steps across the axis at the fixed caps so that each
    crossed plate lands on a 5.2 um island with three via4 columns. The largest
    path is now 0.222 Ohm.
+
+Start-up fault no longer reached the benches
+   The planted fault nmos_coupling_same_side changes ``cells/satlo_core.spice``.
+   With every row on the extracted core, the CI run of commit 2443190 found the
+   folded extraction of the unchanged layout no longer matching the patched
+   schematic, and the start-up runs ended in an error, which is no catch. That
+   fault stays listed, as a miss in ``signoff/pending``. A second start-up
+   fault, tail_reference_three_units, draws the bias's reference diode as
+   three of the tail's units, in the schematic of the bias, which the benches
+   still simulate. It gives a start-up margin of 1.16 to 1.22 against 2
+   (scratch ``signoff sim`` of the startup bench on a patched copy of commit
+   2443190).
 
 Parts not built yet
 -------------------

@@ -5,8 +5,8 @@ The plan was reviewed before design work by passes that had no part in writing i
 and worked concrete cases through it by hand. A second set of cases was found
 later by reading the plan and the specification. Each finding below names the
 run that covers it and what that run gave. Unless a row says otherwise, the
-figures come from ``signoff run signoff/satlo.toml`` on the schematic at the commit
-named in the README's results table.
+figures come from ``signoff run signoff/satlo.toml`` at the commit named in the
+README's results table, with every whole-macro bench on the extracted core.
 
 First review
 ------------
@@ -27,13 +27,15 @@ First review
      - Typical union widened to 2.24 to 2.66 GHz, bank step 85 fF, varactor
        span at least 125 fF.
      - tuning bench at every corner (coverage_low, coverage_high). Lowest
-       frequency 2.336 GHz (fast), highest 2.576 GHz (slow); both met.
+       frequency 2.336 GHz (fast), highest 2.568 GHz (slow); both met on the
+       extracted core, after the fixed MIM was cut for the extraction's
+       wiring (design notes, "Band edges moved out on the extracted core").
    * - 2
      - Band overlap shrinks at slow, where the MIM step grows and gate oxide
        does not.
      - major
      - Varactor span at least 1.45 LSB.
-     - band_overlap at every corner. Least overlap 54.7% at slow, 59.3% at
+     - band_overlap at every corner. Least overlap 55.6% at slow, 60.8% at
        fast; met.
    * - 3
      - Headroom of a directly coupled complementary stack at ss, -40 C,
@@ -41,8 +43,8 @@ First review
      - critical
      - NMOS pair cross-coupled through MIM with gates on VGN from a replica.
      - core_startup and tank_swing at slow at both temperatures, and the
-       clock bench's tail and NMOS V_DS. Start-up margin 2.35 to 2.47, least
-       at slow; tank swing 1.375 Vpp at slow and -40 C and 1.409 Vpp at 85 C;
+       clock bench's tail and NMOS V_DS. Start-up margin 2.34 to 2.44, least
+       at slow; tank swing 1.384 Vpp at slow and -40 C and 1.426 Vpp at 85 C;
        tail V_DS 0.29 V and NMOS V_DS at the zero crossing 0.42 V at slow and
        -40 C.
    * - 4
@@ -53,8 +55,8 @@ First review
        BIAS_OK, wake branch opened on READY_INT after BIAS_OK.
      - wake bench with 10 mismatch samples at every corner (ready_guard,
        wake_time), and the project row ready_guard_pd_pulse. READY rose at
-       no less than 2.00 Vpp over 30 samples, and 1.29 Vpp with PD pulsed;
-       wake time 42.0 to 72.2 ns; met.
+       no less than 2.15 Vpp over 30 samples, and 1.29 Vpp with PD pulsed;
+       wake time 42.8 to 72.0 ns; met.
    * - 5
      - READY threshold against the poly corner and mismatch.
      - major
@@ -71,7 +73,7 @@ First review
        resistor, BIAS_OK at 0.3% of V_GS.
      - wake_time at every corner. The phase-noise term through pushing is
        not run, because the model is not built (pending). Wake time at most
-       72.2 ns against 200 ns, and the 100 ns stretch row is met. The wake
+       72.0 ns against 200 ns, and the 100 ns stretch row is met. The wake
        branch settles VTAIL 6 to 9 mV off its final level at slow and fast,
        more than the 0.3% that BIAS_OK assumes; this is open and kept in
        ``doc/design_notes.rst``.
@@ -80,8 +82,8 @@ First review
      - major
      - Preset tank and filter node, 300 ns wake runs, short faulted benches.
      - Wall time of every CI run, printed by ``.ci/run``. The spec check of
-       that run took 654 s of wall time on 8 cores, and the whole of
-       ``.ci/run`` 671 s and 71.6 CPU-minutes.
+       that run took 808 s of wall time on 8 cores, and the whole of
+       ``.ci/run`` 858 s and 88.8 CPU-minutes.
    * - 8
      - Oxide stress on an off bank switch at ff, 1.98 V.
      - major
@@ -90,7 +92,7 @@ First review
        gate saw the full 1.98 V.
      - project row device_voltage on the clock bench at fast. With on
        switches at VSS it gave 1.995 V (commit 6487224); with VBANK_LO it
-       gives 1.879 V; met.
+       gives 1.876 V; met.
 
 Second review
 -------------
@@ -119,10 +121,18 @@ Second review
        cut the swing by 19% and keep READY low at slow.
      - major
      - A series allowance of 0.25 Ohm per side between coil and core in
-       ``cells/satlo.spice`` until the drawn core is extracted with R.
-     - Every whole-macro bench runs with the allowance. RC extraction of the
-       tank nets waits for the layout and stands in ``signoff/pending``.
-       The swing rows above include it.
+       ``cells/satlo.spice``, held at or above the wiring resistance that the
+       layout script prints for each drawn tank path.
+     - Every whole-macro bench runs with the allowance, and
+       ``tests/test_tank_allowance.py`` draws the core and holds the allowance
+       to the largest printed path, 0.222 Ohm (NMOS pair). Once, outside CI,
+       Magic's RC extraction of the core without the allowance gave 9 to 11%
+       less swing than the C-only extraction with it (core bench, code 0 at
+       VTUNE 0.1 V: 2.025 against 2.263 Vpp at slow) and 0.7% less frequency.
+       The rest of the loss lies in the devices' contacts and poly. At that
+       ratio the least swing of the rows would still be about 1.24 Vpp. The
+       code 7 runs did not finish within 30 minutes. The design notes
+       (Tank wiring) give the table.
    * - 3
      - A short PD pulse can leave READY_INT and BIAS_OK high with no
        oscillation.
@@ -153,8 +163,8 @@ Review of the first circuit
 
 The first whole circuit was reviewed by reading its netlists, benches and notes,
 with short runs of mode changes and bad inputs at one corner each. Unless a row
-says otherwise, its figures come from the clean-clone CI run of commit d67e20c
-(``signoff run signoff/satlo.toml``, on the schematic).
+says otherwise, its figures come from the clean-clone CI run of commit c036d6f
+(``signoff run signoff/satlo.toml``, on the extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -175,8 +185,8 @@ says otherwise, its figures come from the clean-clone CI run of commit d67e20c
      - tuning bench at every corner, codes 0 and 7 in 0.2 V steps and every
        code at both ends; project row tuning_monotonic gives no rising step
        above 0.01% at any corner. Coverage from the swept extremes 2.336 GHz
-       (fast) and 2.576 GHz (slow), least overlap 54.7% (slow). K_VCO of the
-       swept codes runs from -257 to -0.2 MHz/V.
+       (fast) and 2.568 GHz (slow), least overlap 55.6% (slow). K_VCO of the
+       swept codes runs from -252 to -0.2 MHz/V.
    * - 10
      - The wake row was read before the swing settled. Off bank units were
        kicked to -0.72 V at wake and their PMOS bias left them near -0.4 V at
@@ -187,9 +197,9 @@ says otherwise, its figures come from the clean-clone CI run of commit d67e20c
        a 10 pF reservoir. The wake measurement fits the swing over its
        settling window and refuses a run that moves more than 1% per 100 ns.
      - wake (code 0, VTUNE 0.1 V, the worse setting at slow) with 10 samples
-       at every corner: wake time 42.0 to 72.2 ns, least swing at READY
-       2.00 Vpp; wake_alt (code 7, VTUNE 1.5 V) without samples: 52.1 to
-       83.8 ns, least swing at READY 1.30 Vpp. The test
+       at every corner: wake time 42.8 to 72.0 ns, least swing at READY
+       2.15 Vpp; wake_alt (code 7, VTUNE 1.5 V) without samples: 53.8 to
+       83.9 ns, least swing at READY 1.29 Vpp. The test
        test_still_rising_swing_fails refuses a swing that still grows. On the
        old bank bias the same measurement refused the slow code 0 run at
        +4.27% per 100 ns.
@@ -204,7 +214,7 @@ says otherwise, its figures come from the clean-clone CI run of commit d67e20c
      - Project rows wake_device_voltage (wake, 10 samples at every corner)
        and wake_device_voltage_lowest_band (wake_alt), which cover every MOS
        of the core over sleep, the wake and awake. Met at tt and slow (least
-       margin 95 mV at tt). At fast they miss by 15.0 and 24.9 mV, because
+       margin 137 mV at tt). At fast they miss by 13.5 and 31.0 mV, because
        the bit drivers' logic overshoots the 1.98 V supply on its own edges;
        pending after three attempts. The pairs, varactors and bank switches
        stay within 1.98 V at fast (varactor 1.78 V, NMOS pair 1.67 V in the
@@ -229,8 +239,8 @@ says otherwise, its figures come from the clean-clone CI run of commit d67e20c
      - major
      - The off-unit bias of finding 10, with an NMOS pass that moves the
        charge of a code change, and the faster varactor gate bias.
-     - band_change bench, project row band_settle at slow and fast: 55.5 ns
-       from 7 to 0 and 23.1 ns from 0 to 7 at slow, 10.4 ns at fast; met.
+     - band_change bench, project row band_settle at slow and fast: 62.8 ns
+       from 7 to 0 and 30.8 ns from 0 to 7 at slow, 12.6 ns at fast; met.
    * - 14
      - After a supply ramp with PD low, READY stays high on a half-biased
        oscillator.
@@ -243,8 +253,8 @@ says otherwise, its figures come from the clean-clone CI run of commit d67e20c
      - supply_ramp bench (both supplies from 0 V in 1 us, PD low, code 0 at
        VTUNE 0.1 V, settled swing from a wake in the same bench): project row
        power_up_time 130.4 ns after the ramp at slow and 68.2 ns at fast, and
-       ready_guard_power_up 2.08 Vpp at the one READY rise; met. Sleep current
-       0.896 uA at fast, unchanged. The bias_ramp block bench holds PD_INT to
+       ready_guard_power_up 2.15 Vpp at the one READY rise; met. Sleep current
+       0.897 uA at fast. The bias_ramp block bench holds PD_INT to
        the end of a 1 us ramp at every corner and crossing, and while IREF is
        absent; a 2 us ramp at fast is let go at 1.33 V, and no row judges it.
    * - 15
@@ -254,9 +264,8 @@ says otherwise, its figures come from the clean-clone CI run of commit d67e20c
      - The divided gate swing keeps the varactors within bound up to VTUNE
        1.65 V, which the README states as VTUNE's absolute maximum.
      - wake_rails bench (code 0). At VTUNE 1.65 V the varactor reaches
-       1.851 V at slow and 1.906 V at tt (1.929 V at fast in the CI run of
-       07ceb26), and the row
+       1.851 V at slow, 1.899 V at tt and 1.935 V at fast, and the row
        wake_device_voltage_vtune_max is met at tt and slow (fast misses by
-       8.3 mV through the bit-driver overshoot). At fast with VTUNE at 0 V
-       the margin is -11.4 mV (bit drivers), and at 1.98 V a varactor sees
-       2.256 V; both are listed in ``signoff/pending``.
+       8.6 mV through the bit-driver overshoot). At fast with VTUNE at 0 V
+       the margin is -12.0 mV (bit drivers), and at 1.98 V a varactor sees
+       2.262 V; both are listed in ``signoff/pending``.

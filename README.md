@@ -47,59 +47,65 @@ slowly.
 ## Results
 
 Every figure below comes from `signoff run signoff/satlo.toml`, run by `.ci/run` on
-a clean clone of commit d67e20c, on the schematic with the estimated wire loads, at
-the corners tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high res and cap) and fast
-(ff, 1.98 V, 85 C, low res and cap). The wake and READY threshold rows ran 10
-mismatch samples at each corner. The table is that run's `spec/table.md`. The last
-line of the run was `SIGNOFF OPEN`, and every row that fails is in
-`signoff/pending`. The phase-noise figures (LTV model estimate) and the model
-agreement are not measured yet. The device-voltage margins over the wake miss at
-fast by 8 to 25 mV, where the bit drivers' logic overshoots the 1.98 V supply on
-its own edges, and by 276 mV with VTUNE above its absolute maximum. They are met
-at tt and slow.
+a clean clone of commit c036d6f, at the corners tt (1.8 V, 27 C), slow (ss,
+1.62 V, -40 C, high res and cap) and fast (ff, 1.98 V, 85 C, low res and cap).
+Every bench of the whole macro runs on the C-only extraction of the drawn core,
+with the bias, buffer, detector and comparator as schematics with the estimated
+wire loads between blocks, and the Core column says so for each row. The
+Status column's "on the schematic" is signoff's word for those other blocks.
+The wake and READY threshold rows ran 10 mismatch samples at each corner. The
+table is that run's `spec/table.md` with the Core column added. The last line of
+the run was `SIGNOFF OPEN`, and every row that fails is in `signoff/pending`.
+The same run gave `SIGNOFF PASS` for the drawn core (`signoff/satlo_core.toml`),
+with core_swing at least 1.566 Vpp (slow) on the extracted core. The
+phase-noise figures (LTV model estimate) and the model agreement are not
+measured yet. The device-voltage margins over the wake miss at fast by 9 to
+31 mV, where the bit drivers' logic overshoots the 1.98 V supply on its own
+edges, and by 282 mV with VTUNE above its absolute maximum. They are met at tt
+and slow.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Clock output swing over VDD, typical | at least 0.8 | 1.089 |  | tt | 1.089 | 1.089 | met on the schematic |
-| Clock output swing over VDD, every corner | at least 0.8 | 1.0715 |  | fast | 1.0715 | 1.1171 | met on the schematic |
-| Lowest frequency of all codes | at most 2.38 | 2.336 | GHz | fast | 2.0972 | 2.336 | met on the schematic |
-| Highest frequency of all codes | at least 2.52 | 2.576 | GHz | slow | 2.576 | 2.8172 | met on the schematic |
-| Least overlap of adjacent bands | at least 10 | 54.7 | % | slow | 54.7 | 59.28 | met on the schematic |
-| Phase noise at 1 MHz offset (LTV model estimate) | at most -108 |  | dBc/Hz |  |  |  | not measured |
-| Phase noise at 1 MHz offset, typical (LTV model estimate) | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) |
-| Awake power | at most 11 | 7.5918 | mW | tt | 7.4165 | 7.5918 | met on the schematic |
-| Differential tank swing at 1.62 V | at least 0.8 | 1.3749 | Vpp | slow temp=-40 | 1.3749 | 2.1363 | met on the schematic |
-| PD falling to READY high with swing within 10% of settled | at most 200 | 72.21 | ns | slow sample 7 | 42.03 | 72.21 | met on the schematic |
-| Least differential swing whenever READY rises | at least 0.6 | 1.9999 | Vpp | slow sample 7 | 1.9999 | 2.7389 | met on the schematic |
-| Wake-up, stretch goal | at most 100 | 72.21 | ns | slow sample 7 | 42.03 | 72.21 | met on the schematic (stretch) |
-| Power-down current from VDD and IREF | at most 2 | 0.89559 | uA | fast | 0.89559 | 0.89559 | met on the schematic |
-| Model against extracted core, frequency error at 8 codes and both VTUNE ends | at most 2 |  | % |  |  |  | not measured |
-| Small-signal negative conductance over tank loss, lowest band | at least 2 | 2.3461 |  | slow | 2.3461 | 2.467 | met on the schematic |
-| Phase margin of the self-biased inverter loop | at least 45 | 85.407 | deg | slow | 85.407 | 95.683 | met on the schematic |
-| Least differential swing whenever READY rises, with PD pulsed high mid-wake and after READY | at least 0.6 | 1.2938 | Vpp | slow | 1.2938 | 2.5287 | met on the schematic |
-| Least margin of any core device's \|V_GS\|, \|V_GD\| or \|V_DS\| to 1.95 V or the supply, whichever is higher, from sleep through the wake | at least 0 | -14.962 | mV | fast sample 4 | -14.962 | 316.86 | missed on the schematic |
-| PD falling to READY high with swing within 10% of settled, code 7 at VTUNE 1.5 V | at most 200 | 83.82 | ns | slow | 52.1 | 83.82 | met on the schematic |
-| Least differential swing whenever READY rises, code 7 at VTUNE 1.5 V | at least 0.6 | 1.3037 | Vpp | slow | 1.3037 | 2.5481 | met on the schematic |
-| Least core device voltage margin from sleep through the wake, code 7 at VTUNE 1.5 V | at least 0 | -24.94 | mV | fast | -24.94 | 258.88 | missed on the schematic |
-| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at 0 V and at VDD | at least 0 | -275.99 | mV | fast vtune=1.98 | -275.99 | -11.417 | missed on the schematic |
-| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at its absolute maximum of 1.65 V | at least 0 | -8.2507 | mV | fast vtune=1.65 | -8.2507 | 99.027 | missed on the schematic |
-| Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of a core device | at most 1.95 | 1.8794 | V | fast | 1.8794 | 1.8794 | met on the schematic |
-| 0.2 V steps of codes 0 and 7 over which the frequency rises by more than 0.01% | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Time for the frequency to come within 0.1% of its static value after a live band change, code 7 to 0 and 0 to 7, the worse direction | at most 200 | 55.48 | ns | slow | 10.4 | 55.48 | met on the schematic |
-| End of a 1 us supply ramp from 0 V with PD low to READY high with the swing within 10% of that of a wake with the supply up, code 0 at VTUNE 0.1 V | at most 200 | 130.38 | ns | slow | 68.24 | 130.38 | met on the schematic |
-| Least differential swing whenever READY rises during and after a 1 us supply ramp from 0 V with PD low | at least 0.6 | 2.0805 | Vpp | slow | 2.0805 | 2.6316 | met on the schematic |
-| Differential swing at the detector's input when READY first rises, the swing ramped at 0.4 mVpp/ns after BIAS_OK | at least 0.6 | 0.7296 | Vpp | slow sample 7 | 0.7296 | 0.9812 | met on the schematic |
-| The same threshold against 90% of 1.375 Vpp, the least settled swing at slow (tank_swing), so that READY rises before the swing is within 10% of settled | at most 1.23 | 0.9812 | Vpp | fast sample 9 | 0.7296 | 0.9812 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
+|---|---|---|---|---|---|---|---|---|
+| Clock output swing over VDD, typical | at least 0.8 | 1.089 |  | tt | 1.089 | 1.089 | met on the schematic | extracted |
+| Clock output swing over VDD, every corner | at least 0.8 | 1.0715 |  | fast | 1.0715 | 1.1172 | met on the schematic | extracted |
+| Lowest frequency of all codes | at most 2.38 | 2.3361 | GHz | fast | 2.1168 | 2.3361 | met on the schematic | extracted |
+| Highest frequency of all codes | at least 2.52 | 2.5676 | GHz | slow | 2.5676 | 2.7665 | met on the schematic | extracted |
+| Least overlap of adjacent bands | at least 10 | 55.58 | % | slow | 55.58 | 60.83 | met on the schematic | extracted |
+| Phase noise at 1 MHz offset (LTV model estimate) | at most -108 |  | dBc/Hz |  |  |  | not measured |  |
+| Phase noise at 1 MHz offset, typical (LTV model estimate) | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) |  |
+| Awake power | at most 11 | 7.5766 | mW | tt | 7.4265 | 7.5766 | met on the schematic | extracted |
+| Differential tank swing at 1.62 V | at least 0.8 | 1.3837 | Vpp | slow temp=-40 | 1.3837 | 2.1822 | met on the schematic | extracted |
+| PD falling to READY high with swing within 10% of settled | at most 200 | 72.01 | ns | slow sample 3 | 42.84 | 72.01 | met on the schematic | extracted |
+| Least differential swing whenever READY rises | at least 0.6 | 2.1467 | Vpp | slow sample 4 | 2.1467 | 2.7994 | met on the schematic | extracted |
+| Wake-up, stretch goal | at most 100 | 72.01 | ns | slow sample 3 | 42.84 | 72.01 | met on the schematic (stretch) | extracted |
+| Power-down current from VDD and IREF | at most 2 | 0.8965 | uA | fast | 0.8965 | 0.8965 | met on the schematic | extracted |
+| Model against extracted core, frequency error at 8 codes and both VTUNE ends | at most 2 |  | % |  |  |  | not measured |  |
+| Small-signal negative conductance over tank loss, lowest band | at least 2 | 2.3439 |  | slow | 2.3439 | 2.4439 | met on the schematic | extracted |
+| Phase margin of the self-biased inverter loop | at least 45 | 85.407 | deg | slow | 85.407 | 95.683 | met on the schematic | none (buffer input alone) |
+| Least differential swing whenever READY rises, with PD pulsed high mid-wake and after READY, on the extracted core | at least 0.6 | 1.29 | Vpp | slow | 1.29 | 2.5392 | met on the schematic | extracted |
+| Least margin of any core device's \|V_GS\|, \|V_GD\| or \|V_DS\| to 1.95 V or the supply, whichever is higher, from sleep through the wake, on the extracted core | at least 0 | -13.504 | mV | fast sample 8 | -13.504 | 316.77 | missed on the schematic | extracted |
+| PD falling to READY high with swing within 10% of settled, code 7 at VTUNE 1.5 V, on the extracted core | at most 200 | 83.92 | ns | slow | 53.78 | 83.92 | met on the schematic | extracted |
+| Least differential swing whenever READY rises, code 7 at VTUNE 1.5 V, on the extracted core | at least 0.6 | 1.2939 | Vpp | slow | 1.2939 | 2.5557 | met on the schematic | extracted |
+| Least core device voltage margin from sleep through the wake, code 7 at VTUNE 1.5 V, on the extracted core | at least 0 | -31.034 | mV | fast | -31.034 | 238.13 | missed on the schematic | extracted |
+| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at 0 V and at VDD, on the extracted core | at least 0 | -281.98 | mV | fast vtune=1.98 | -281.98 | -12.02 | missed on the schematic | extracted |
+| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at its absolute maximum of 1.65 V, on the extracted core | at least 0 | -8.5616 | mV | fast vtune=1.65 | -8.5616 | 99.412 | missed on the schematic | extracted |
+| Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of a core device, on the extracted core | at most 1.95 | 1.8764 | V | fast | 1.8764 | 1.8764 | met on the schematic | extracted |
+| 0.2 V steps of codes 0 and 7 over which the frequency rises by more than 0.01%, on the extracted core | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| Time for the frequency to come within 0.1% of its static value after a live band change, code 7 to 0 and 0 to 7, the worse direction, on the extracted core | at most 200 | 62.83 | ns | slow | 12.64 | 62.83 | met on the schematic | extracted |
+| End of a 1 us supply ramp from 0 V with PD low to READY high with the swing within 10% of that of a wake with the supply up, code 0 at VTUNE 0.1 V, on the extracted core | at most 200 | 130.38 | ns | slow | 68.24 | 130.38 | met on the schematic | extracted |
+| Least differential swing whenever READY rises during and after a 1 us supply ramp from 0 V with PD low, on the extracted core | at least 0.6 | 2.1451 | Vpp | slow | 2.1451 | 2.687 | met on the schematic | extracted |
+| Differential swing at the detector's input when READY first rises, the swing ramped at 0.4 mVpp/ns after BIAS_OK | at least 0.6 | 0.7296 | Vpp | slow sample 7 | 0.7296 | 0.9812 | met on the schematic | none (schematic bit drivers as loads) |
+| The same threshold against 90% of 1.375 Vpp, the least settled swing at slow (tank_swing), so that READY rises before the swing is within 10% of settled | at most 1.23 | 0.9812 | Vpp | fast sample 9 | 0.7296 | 0.9812 | met on the schematic | none (schematic bit drivers as loads) |
 
 The tuning bench also prints the least and largest K_VCO of the two swept codes,
 from adjacent points 0.2 V apart.
 
 | K_VCO (MHz/V) | tt | slow | fast |
 |---|---|---|---|
-| code 0, steepest | -228.9 | -256.8 | -218.3 |
-| code 0, flattest | -3.4 | -0.5 | -12.1 |
-| code 7, steepest | -172.8 | -176.8 | -161.3 |
-| code 7, flattest | -1.4 | -0.2 | -5.2 |
+| code 0, steepest | -210.1 | -252.0 | -201.6 |
+| code 0, flattest | -2.6 | -0.5 | -8.5 |
+| code 7, steepest | -165.9 | -178.6 | -156.3 |
+| code 7, flattest | -1.2 | -0.2 | -4.2 |
 
 The curves below come from the same run. The tuning plot shows codes 0 and 7 over
 VTUNE, and the dotted lines are the specification's 2.38 and 2.52 GHz. The wake
@@ -111,6 +117,28 @@ plot shows the first mismatch sample at each corner, at code 0 and VTUNE 0.1 V.
 
 `doc/plot_curves.py` draws both from the run folder (`python3 doc/plot_curves.py`
 after a signoff run; it needs matplotlib).
+
+## Layout
+
+The core is drawn by `layout/satlo_core.py` as plain layer boxes with
+klayout.db, and measures 115.2 x 204.2 um (23,540 um2). The tail and the two
+pairs sit at the bottom of the centre column on the tank axis, with the
+varactors, the fixed MIMs, the bit drivers and the seven bank rows above them.
+The MIMs whose top plate is on the tank stand in a column on each side under
+the met5 trunk of TANKP (left) or TANKN (right), and a ptap ring on VSS
+surrounds the core. The coil connects to the trunks at the TANKP and TANKN
+labels, 98 um up from the bottom of the core.
+
+![Drawn core](doc/satlo_core_layout.png)
+
+`signoff run signoff/satlo_core.toml` gives zero DRC errors in KLayout's deck
+and in Magic's full rules, an LVS match, and the row core_swing on the extracted
+core at every corner. Its C-only extraction replaces the schematic in every
+whole-macro bench. The script also prints the wiring resistance of each tank
+path from the coil pin to its device. The largest, 0.222 Ohm to the NMOS pair,
+lies below the 0.25 Ohm per side that `cells/satlo.spice` places between coil
+and core, and a test holds the two together. `doc/plot_layout.py` draws the
+picture from the GDS.
 
 ## Tools
 
@@ -157,7 +185,7 @@ and the clock bench once at the crossings of the supply and temperature ranges
 record the results. CI runs `.ci/run`, which installs what it needs, checks the
 tools, compares the locked files and calls `make test`.
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
