@@ -38,7 +38,6 @@ def parse_mos(fields):
 
 def instances(schematic, cell):
     """Return the names of the subcircuit instances of a cell in a schematic file."""
-    subckts = set()
     found = {}
     current = None
     with open(schematic) as handle:
@@ -49,7 +48,6 @@ def instances(schematic, cell):
             word = fields[0].lower()
             if word == ".subckt":
                 current = fields[1].lower()
-                subckts.add(current)
                 found.setdefault(current, [])
             elif word == ".ends":
                 current = None
@@ -58,7 +56,7 @@ def instances(schematic, cell):
                 found[current].append((word, model))
     if cell not in found:
         raise ValueError("no subckt %s in %s" % (cell, schematic))
-    return {name for name, model in found[cell] if model in subckts}
+    return {name for name, model in found[cell] if model in found}
 
 
 def rename(line, names):
@@ -108,6 +106,13 @@ def merge(lines):
     return out, fingers, len(groups)
 
 
+def fold(lines, names):
+    """Rename the instance nets of every device line, then merge the fingers."""
+    renamed = [rename(line.rstrip("\n"), names) if line.strip() and not line.startswith(("*", ".")) else line
+               for line in lines]
+    return merge(renamed)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("extracted")
@@ -120,8 +125,7 @@ def main():
     if not any(line.lower().startswith(".subckt") for line in lines):
         sys.exit("merge_fingers: no .subckt in %s" % args.extracted)
     names = instances(args.schematic, args.cell.lower())
-    lines = [rename(line.rstrip("\n"), names) if line.strip() and not line.startswith(("*", ".")) else line for line in lines]
-    out, fingers, instances_count = merge(lines)
+    out, fingers, instances_count = fold(lines, names)
     if fingers == 0:
         sys.exit("merge_fingers: no MOS finger in %s" % args.extracted)
     with open(args.merged, "w") as handle:

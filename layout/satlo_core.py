@@ -1005,7 +1005,7 @@ def draw():
     drivers = draw_drivers(Y_DRIVERS)
     bank = draw_bank(Y_BANK)
     bank_channel(drivers, bank)
-    parts = {"pairs": pairs, "fixed": fixed, "straps": []}
+    parts = {"pairs": pairs, "fixed": fixed, "straps": [], "bank": []}
 
     for side in (-1, 1):
         # trunk over the column
@@ -1024,18 +1024,22 @@ def draw():
                 parts["straps"].append((x1, x2, y1, y2, xend, drops))
 
         # coupling MIMs of the NMOS gates and the varactors
-        parts["coupling"] = column_mim(side, Y_PAIRS + 1.0, 22.0)[2]
-        parts["varactor"] = column_mim(side, Y_VARACTOR + 1.1, 22.4)[2]
+        # The cut counts of the TANKP side stand for both, which mirror each other.
+        coupling = column_mim(side, Y_PAIRS + 1.0, 22.0)[2]
+        varactor_cap = column_mim(side, Y_VARACTOR + 1.1, 22.4)[2]
+        if side < 0:
+            parts["coupling"], parts["varactor"] = coupling, varactor_cap
         gate = pairs["gaten1" if side > 0 else "gaten2"][1]
         side_box(side, "met3", 28.0, gate[1], PLATE_X + 0.5, gate[3])
         var = varactor["varn" if side > 0 else "varp"][1]
         side_box(side, "met3", 28.0, var[1], PLATE_X + 0.5, var[3])
 
         # bank MIMs and their unit nodes
-        parts["bank"] = []
         for k in range(7):
             yb = Y_BANK + BANK_PITCH * k
-            parts["bank"].append(column_mim(side, yb + 1.1, 10.0)[2])
+            unit = column_mim(side, yb + 1.1, 10.0)[2]
+            if side < 0:
+                parts["bank"].append(unit)
             node = bank[("right%d" if side > 0 else "left%d") % k][1]
             side_box(side, "met2", 28.0, node[1], PLATE_X + 1.6, node[3])
             cuts("via2", side * (PLATE_X + 0.1), max(node[1], yb + 0.6) + 0.085,

@@ -14,9 +14,7 @@ def read(name):
 
 def merged_case():
     names = mf.instances(os.path.join(CASES, "merge_fingers_schematic.spice"), "pair")
-    lines = [mf.rename(line.rstrip("\n"), names) if not line.startswith(("*", ".")) else line
-             for line in read("merge_fingers_extracted.spice")]
-    return mf.merge(lines)
+    return mf.fold(read("merge_fingers_extracted.spice"), names)
 
 
 def test_parallel_fingers_fold_into_one_instance():
