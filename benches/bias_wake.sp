@@ -43,7 +43,7 @@ xmcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=
 
 .control
 set num_threads=1
-save vdd vtail bias_ok pd pd_int vgn vbank xdut.wake xdut.ramp2 i(vdd) i(vtd) i(viref)
+save vdd vtail bias_ok pd pd_int vgn vbank xdut.wake xdut.ramp2 xdut.vgnr i(vdd) i(vtd) i(viref)
 
 * sleep for 1 us, wake, READY_INT 80 ns after PD falls
 echo "sleep, then wake"
@@ -89,6 +89,14 @@ meas tran iwake avg i(vdd) from=1.04u to=1.07u
 let i_awake_ua = (irefawake - iawake) * 1e6
 let i_wake_ma = (irefawake - iwake) * 1e3
 print i_awake_ua i_wake_ma
+
+* VGN against its unfiltered replica once the boost has let go, and at the end
+meas tran vgn_handover find v(vgn) at=1.3u
+meas tran vgnr_handover find v(xdut.vgnr) at=1.3u
+meas tran vgnr_v avg v(xdut.vgnr) from=29u to=30u
+let vgn_handover_mv = (vgn_handover - vgnr_handover) * 1e3
+let vgn_offset_mv = (vgn_v - vgnr_v) * 1e3
+print vgn_handover_mv vgn_offset_mv
 set vfin = "$&vtail_fin"
 
 * PD pulsed high for 10 ns mid-wake, READY_INT late

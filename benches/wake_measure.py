@@ -1,4 +1,4 @@
-"""Wake time and the swing at every READY rise, from the wake benches."""
+"""Wake time, the swing at every READY rise and the frequency at READY, from the wake benches."""
 
 import argparse
 import collections
@@ -10,6 +10,7 @@ WINDOW = 0.5e-9
 LEAST_SETTLE_WINDOW = 40e-9
 DRIFT_SPAN = 100e-9
 DRIFT_LIMIT_PCT = 1.0
+FREQ_CYCLES = 20
 COLUMNS = ("time", "vd", "v(ready)", "v(vddm)", "v(pd)")
 
 
@@ -146,6 +147,34 @@ def drift_pct(time, swing, start, end, span=DRIFT_SPAN):
     return 100.0 * slope * span / mean_s
 
 
+def cycle_edges(time, diff):
+    """Rising zero crossings of the differential tank voltage."""
+    return crossings(time, diff, 0.0, rising=True)
+
+
+def frequency_error_pct(edges, ready_rise, cycles=FREQ_CYCLES):
+    """Frequency over the cycles after READY against the last cycles of the run, in percent."""
+    after = [t for t in edges if t >= ready_rise]
+    if len(after) < 2 * cycles + 1:
+        raise MeasureError(f"only {max(len(after) - 1, 0)} cycles follow READY's last rise at "
+                           f"{ready_rise * 1e9:.1f} ns, and the frequency there needs {2 * cycles}")
+    at_ready = cycles / (after[cycles] - after[0])
+    at_end = cycles / (edges[-1] - edges[-1 - cycles])
+    return 100.0 * (at_ready - at_end) / at_end
+
+
+def frequency_drift_ppm(edges, start, end, span=DRIFT_SPAN):
+    """Least-squares slope of the cycle frequency over [start, end], in ppm of its mean per span."""
+    points = [((a + b) / 2, 1.0 / (b - a)) for a, b in zip(edges, edges[1:]) if start <= a and b <= end]
+    if len(points) < 3:
+        raise MeasureError("too few cycles in the settling window")
+    fit = line_fit(points)
+    if fit is None:
+        raise MeasureError("no cycles in the settling window")
+    slope, mean_f = fit
+    return 1e6 * slope * span / mean_f
+
+
 def last_pd_fall(time, pd, supply):
     """Last falling edge of PD, after a start in sleep."""
     threshold = supply[0] / 2
@@ -198,12 +227,19 @@ def measure(time, diff, ready, supply, pd_fall, settle_from, settle_to):
         raise MeasureError("READY does not rise after the last fall of PD")
     swing_at_ready = min(value_at(time, swing, moment) for moment in rises)
     t_wake = max(rises[-1], t_settle) - pd_fall
+
+    # frequency at READY against the end of the run, and its drift while settled
+    edges = cycle_edges(time, diff)
+    freq_error = frequency_error_pct(edges, rises[-1])
+    freq_drift = frequency_drift_ppm(edges, settle_from, settle_to)
     return {
         "t_wake_ns": t_wake * 1e9,
         "swing_at_ready_vpp": swing_at_ready,
         "settled_swing_vpp": settled,
         "settle_drift_pct": drift,
         "ready_rises": len(rises),
+        "freq_err_ready_pct": freq_error,
+        "freq_drift_ppm_per_100ns": freq_drift,
     }
 
 
@@ -238,6 +274,8 @@ def main(argv):
     print(f"ready_rises = {result['ready_rises']}")
     print(f"t_wake_ns = {result['t_wake_ns']:.2f}")
     print(f"swing_at_ready_vpp = {result['swing_at_ready_vpp']:.4f}")
+    print(f"freq_err_ready_pct = {result['freq_err_ready_pct']:.4f}")
+    print(f"freq_drift_ppm_per_100ns = {result['freq_drift_ppm_per_100ns']:.1f}")
     return 0
 
 

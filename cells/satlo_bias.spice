@@ -15,8 +15,11 @@ xmrefon rs pdb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 p
 xmg0off g0 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * filter the reference
-xrfilt g0 VTAIL VSS sky130_fd_pr__res_high_po w=0.35 l=200
-xmcfilt VSS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=400 l=4 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+* About 370 kOhm into 40 pF puts the corner near 11 kHz. The resistor's noise above
+* the corner falls as 1/(sqrt(R) C), and the wake branch drives VTAIL directly,
+* so the larger cap adds only its charge time to the wake.
+xrfilt g0 VTAIL VSS sky130_fd_pr__res_high_po w=0.35 l=400
+xmcfilt VSS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1200 l=4 nf=120 ad=174 as=176.9 pd=1234.8 ps=1255.38
 xmtailoff VTAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror the reference for the other blocks
@@ -29,12 +32,33 @@ xmicmp IB_CMP pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 
 * replicate the NMOS pair for VGN
 * The follower drops one V_GS at about 1/80 of the tail density below VTAIL, so the replica
 * source sits at the tail overdrive plus a few kT/q and VGN follows what the tail needs.
-xmvgnp VGN pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
-xmpair VGN VGN ps VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The replica diode is seven 0.15 um devices in series, 60 times the gate area of a
+* single one at the pair's density, to cut its flicker. A single long device would
+* track the 0.15 um pair over the corners three times worse. The width sets VGN
+* within 3 mV of a single 2/0.15 diode at slow, and 10 mV above it at fast.
+xmvgnp vgnr pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xmpair vgnr vgnr pair2 VSS sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+xmpair2 pair2 vgnr pair3 VSS sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+xmpair3 pair3 vgnr pair4 VSS sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+xmpair4 pair4 vgnr pair5 VSS sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+xmpair5 pair5 vgnr pair6 VSS sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+xmpair6 pair6 vgnr pair7 VSS sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
+xmpair7 pair7 vgnr ps VSS sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
 xmpairon ps pdb srep VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfollow VDD VTAIL srep VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
 xmsink srep g0 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
 xmrepoff srep PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* filter VGN
+* About 340 kOhm into the 10 pF cap and the core's gate loads puts the corner near
+* 40 kHz, and VGN carries 4 to 6 nV/rtHz at 1 MHz, from the resistor and the flicker
+* of xmsense and xmsink in about equal parts. The boost below
+* drives VGN directly through the wake, because the cap would need microseconds to
+* settle through the resistor. The cap also takes up the charge that the NMOS gates
+* return when the swing changes while awake. VGN then moves by about 45 mV at slow
+* when the swing grows from zero, and recovers over about 4 us.
+xrvgnf vgnr VGN VSS sky130_fd_pr__res_high_po w=0.35 l=365
+xmcvgnf VSS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=4 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 
 * park VGN a threshold below VDD in sleep
 * The NMOS gates then start at or above their awake level and only fall at wake.
@@ -42,20 +66,23 @@ xmrepoff srep PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29
 * onto a tank already at VDD, and the pair would see 2.08 V drain to source at fast.
 xmvgnpark VDD PD VGN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ carries only leakage in sleep
 
-* boost the replica for the first part of the wake
-* The boost is a fivefold copy of the replica on its own source node. Its follower
-* sits on g0 rather than VTAIL, so switching it never reaches the filter node.
+* boost VGN through the wake
+* The boost is a fivefold copy of the replica on its own source node, on the VGN pin.
+* It holds VGN from the fall of PD until about 45 ns after READY_INT, while the NMOS
+* gates take up the tank's common-mode step and the settling swing, and hands over
+* within about 10 mV of the filtered replica. Its follower sits on g0 rather than
+* VTAIL, so switching it never reaches the filter node.
 xmbsense bsd g0 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmbsen bpg boost bsd VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbsoff bsd boostb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmbpd bpg bpg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmbpoff bpg boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbpoff bpg boost VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ cuts the source within 0.3 ns, before the sink
 xmbsrc VGN bpg VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
-xmbpair VGN VGN bps VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
-xmbpon bps boost srepb VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+xmbpair VGN VGN bps VSS sky130_fd_pr__nfet_01v8 w=11.5 l=0.15 nf=5 ad=2.001 as=2.001 pd=15.54 ps=15.54   $ -6, 0 and +11 mV from the replica at slow, tt and fast
+xmbpon bps boostsink srepb VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xmbfollow VDD g0 srepb VSS sky130_fd_pr__nfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78
 xmbsink srepb g0 bsk VSS sky130_fd_pr__nfet_01v8 w=35 l=0.5 nf=10 ad=5.075 as=6.09 pd=37.9 ps=45.48
-xmbskon bsk boost VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmbskon bsk boostsink VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmbrepoff srepb PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * copy IREF for the wake branch
@@ -90,9 +117,11 @@ xmcbank VSS VBANK VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=4 nf=30 ad=43.5 as=46.
 
 * time the boost and BIAS_OK from IREF
 * Both ramps charge from copies of IREF onto MOS caps and trip at about the reference
-* V_GS, so the times track the filter charge over the corners.
-xmr1 ramp1 pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmc1 VSS ramp1 VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* V_GS, so the times track the filter charge over the corners. ramp1 starts only once
+* READY_INT and BIAS_OK are both high, and ends the boost about 45 ns later.
+xmr1on r1s rdyokn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr1 ramp1 pg r1s VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc1 VSS ramp1 VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=4 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 xmr1off ramp1 PD_INT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt1 t1n ramp1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmt1ld t1n pg VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -191,11 +220,20 @@ xmrk4 rdyokn BIAS_OK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=
 xmrkbp rdyok rdyokn VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmrkbn rdyok rdyokn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* enable the boost until the first trip
+* enable the boost until ramp1 trips
 xmbo1 bo_m PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbo2 boost t1 bo_m VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbo3 boost PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmbo4 boost t1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmbobp boostb boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmbobn boostb boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* delay the boost's sink half by two gates
+* The source half must let go first. With the sink cut first, the source's 250 uA
+* lifted VGN by 23 mV before its gate was pulled up, and only the filter resistor
+* can take that back.
+xmbsbp boostsinkb boost VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmbsbn boostsinkb boost VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmbssp boostsink boostsinkb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmbssn boostsink boostsinkb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends satlo_bias

@@ -51,8 +51,8 @@ XMN1 TANKP gaten1 tail VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=1
 XMN2 TANKN gaten2 tail VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 XCC1 TANKN gaten1 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCC2 TANKP gaten2 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XRG1 gaten1 VGN VSS sky130_fd_pr__res_high_po w=1 l=30
-XRG2 gaten2 VGN VSS sky130_fd_pr__res_high_po w=1 l=30
+XRG1 gaten1 VGN VSS sky130_fd_pr__res_high_po w=1 l=30   $ 10 ns with the coupling cap; its thermal noise reaches the gate whole at 1 MHz
+XRG2 gaten2 VGN VSS sky130_fd_pr__res_high_po w=1 l=30   $ 10 ns with the coupling cap; its thermal noise reaches the gate whole at 1 MHz
 
 * sink the tail current, 30 mirror units
 XMT tail VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
@@ -66,8 +66,8 @@ XCV1 TANKP varp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XCV2 TANKN varn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 XMV1 VTUNE varp VTUNE VDD sky130_fd_pr__pfet_01v8 w=220 l=1 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34   $ small-signal C-V step near 1.15 V at slow and 1.0 V at fast
 XMV2 VTUNE varn VTUNE VDD sky130_fd_pr__pfet_01v8 w=220 l=1 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34   $ small-signal C-V step near 1.15 V at slow and 1.0 V at fast
-XRV1 varp VSS VSS sky130_fd_pr__res_high_po w=1 l=12   $ gate recovers from the wake step in about 10 ns, corner above 1 MHz keeps its noise low
-XRV2 varn VSS VSS sky130_fd_pr__res_high_po w=1 l=12   $ gate recovers from the wake step in about 10 ns, corner above 1 MHz keeps its noise low
+XRV1 varp VSS VSS sky130_fd_pr__res_high_po w=1 l=12   $ gate recovers from the wake step in about 10 ns; the corner lies above 1 MHz, so its thermal noise reaches the gate whole
+XRV2 varn VSS VSS sky130_fd_pr__res_high_po w=1 l=12   $ gate recovers from the wake step in about 10 ns; the corner lies above 1 MHz, so its thermal noise reaches the gate whole
 
 * add the fixed tank cap in both plate orientations
 XCF1 TANKP TANKN sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8   $ extracted core: f_max 2.57 GHz at slow, f_min 2.34 GHz at fast

@@ -14,10 +14,30 @@ def run_seconds(folder):
     return os.path.getmtime(log) - os.path.getmtime(deck)
 
 
+def model_seconds(path, files):
+    """CPU seconds of each ngspice run of the model in one folder, from the .cpu files it keeps."""
+    seconds = []
+    for name in files:
+        if name.endswith(".cpu"):
+            with open(os.path.join(path, name)) as handle:
+                seconds.append(float(handle.read()))
+    return seconds
+
+
 def collect(root):
-    """{group: [seconds of each run]} for every run folder below root."""
+    """{group: [seconds of each run]} for every run folder below root.
+
+    A model bench's ngspice runs sit in folders of their own below the bench
+    and its corner, and count under the bench with "(model)" added.
+    """
     groups = {}
     for path, folders, files in os.walk(root):
+        relative = os.path.relpath(path, root).split(os.sep)
+        seconds = model_seconds(path, files)
+        if seconds:
+            bench = relative.index("spec") + 2 if "spec" in relative else 2
+            groups.setdefault("/".join(relative[:bench]) + " (model)", []).extend(seconds)
+            continue
         if "run.sp" not in files:
             continue
         seconds = run_seconds(path)
@@ -43,6 +63,9 @@ def main():
         times = groups[group]
         total += sum(times)
         rows.append((group, str(len(times)), f"{max(times):.0f}", f"{sum(times) / 60:.1f}"))
+    model = sum(sum(times) for group, times in groups.items() if group.endswith("(model)"))
+    rows.append(("model benches", str(sum(len(t) for g, t in groups.items() if g.endswith("(model)"))),
+                 "", f"{model / 60:.1f}"))
     rows.append(("total", str(sum(len(t) for t in groups.values())), "", f"{total / 60:.1f}"))
 
     # print an rst list-table

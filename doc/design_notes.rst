@@ -399,6 +399,91 @@ as the core's ``extracted`` netlist, and signoff checks that it matches the
 schematic and carries Magic's capacitance. On it the clock bench at tt runs in
 27 s for its three runs.
 
+Phase-noise and frequency model
+-------------------------------
+
+The model in ``model/`` runs as three command benches of
+``signoff/satlo.toml``. Its decks wire the extracted core, the bias and the
+tank's loads themselves (``model/circuit.py``), so that a DC source can sit in
+series with one core pin and a drive source can take the coil's place. Every
+deck runs on one ngspice thread in its own folder below the bench's run
+folder, and keeps its CPU time in a ``.cpu`` file. READY_INT is held high
+through 1 kOhm, as the comparator holds it once awake, and VTUNE comes through
+a noiseless 1 kOhm with 1 pF, because the loop filter's noise belongs to the
+PLL. An oscillating run starts as a wake ends: the reset is released and
+ramp1 is still low, so the VGN boost holds VGN while the growing swing moves
+the tank's common mode, and ends about 45 ns later. Without that start the
+gate caps pushed the common-mode step into the VGN filter, and the frequency
+still crept by 0.02% per ns 50 ns into the run.
+
+The frequency-modulation part runs at codes 0, 4 and 7. A first run per code
+reads the slopes at VTUNE 0.1 V and then ramps VTUNE to 1.5 V over 140 ns, and
+the cycle-by-cycle frequency against VTUNE gives K_VCO and the steepest VTUNE.
+A second run reads the slopes at the steepest VTUNE and 0.2 V either side. At
+each VTUNE the run holds a base state and then steps each group up and down
+in turn, 6 ns to settle and 4 ns to read, and the slope of a group is the
+change of frequency over the change of its nodes' mean in the same cycles.
+The groups are the core's VTAIL pin (a 5 mV source in series), both varactor
+gates (5 uA into each), the bank unit nodes that are on and those that are
+off (0.4 uA into each), the tail node (30 uA, read as the pair current's
+change) and both NMOS gates (20 mV in series with the core's VGN pin, stepped
+last because the gates follow their pin through about 10 ns of RC). One
+``.noise`` run per point, with the macro awake, forms the sum of (df/dV_i) v_i
+over the nodes with controlled sources, so that noise from a shared source
+adds as voltages, and then each group's sum alone for the printed terms. A
+copy of the tail device at the operating point of the core's own gives the
+density of its channel current, which no node carries and which adds as a
+power.
+
+The impulse part runs once, at the point whose modulation terms are worst. It
+puts 32 charge impulses of 50 fC (raised cosines 20 ps wide) into TANKP across
+one cycle, eight in each of four runs 8.13 ns apart after a 30 ns settle, and
+reads each phase step from a least-squares fit of the zero crossings 2 ns
+before the impulse and 4 to 6 ns after it, by which time the amplitude has
+recovered. A fifth run without impulses, fitted over the same windows, gives
+the drift that is taken off. The steps give the sensitivity as phase per
+coulomb, Gamma/q_max, which is all that equations (9) and (10) need.
+Each pair device's drain current density over the cycle comes from ``.noise``
+of a copy of the device with every terminal on a source at its voltage at
+that phase, which gives the noise modulation function and, at the zero
+crossing, the density. Every other source at the tank (the coil's loss, the
+switches, the varactors, the gate resistors at RF, the buffer and detector
+inputs) comes from one ``.noise`` run at the differential zero crossing,
+referred to a current across the tank, less the four pair devices, and is
+weighted by the differential sensitivity, whose mean is zero by symmetry.
+
+The frequency part (``model/frequency.py``) drives the tank ports with a
+sinusoid of the settled swing in place of the coil, takes the large-signal
+capacitance from the quadrature fundamental of the drive current, adds the
+coil's 20 fF of end capacitance, and solves the series R-L coil's resonance
+against it. The swing comes from the settled transient of the same point,
+and no transient's frequency feeds the model.
+
+The impulse count was doubled once at slow, code 0, VTUNE 1.156 V, on the
+scratch runs of the model while it was built (bias of commit 7d8a2c9):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Impulses
+     - 8
+     - 16
+     - 32
+     - 64
+   * - rms phase step (mrad per fC)
+     - 0.1351
+     - 0.1489
+     - 0.1633
+     - 0.1647
+   * - change against half the count
+     -
+     - +10.2%
+     - +9.7%
+     - +0.9%
+
+The rms moves by less than 2% from 32 to 64 impulses, and the bench uses 32.
+Sixteen impulses of 100 fC gave an rms 0.3% from that of 50 fC.
+
 CI time
 -------
 
@@ -660,6 +745,66 @@ Half-biased oscillator after a power-up with PD low
    held to its end, and a 2 us ramp at fast is let go at 1.33 V. A slower ramp finishes the
    wake while the supply still rises, and its swing reaches the settled value
    only through the filter, over microseconds; no row judges that case.
+
+VGN noise over the phase-noise limit
+   The first model runs on the bias of commit 7d8a2c9 (scratch ``signoff sim``
+   of the phase_noise bench at slow) gave -102.7 dBc/Hz at 1 MHz from the slow
+   nodes alone at code 0 and VTUNE 0.1 V, and -98.8 dBc/Hz at the steepest
+   VTUNE, where the NMOS gates move the frequency by about 2.5 times as much
+   through the varactors. VGN carried 103.5 nV/rtHz at 1 MHz at slow (114.6 at
+   tt, 126.3 at fast), mostly the flicker of the replica diode (w 2, l 0.15),
+   the sense device xmsense and the sink xmsink, and the gate-bias resistors
+   passed it whole to both gates. The replica now drives an internal node,
+   vgnr, which feeds the VGN pin through xrvgnf (about 340 kOhm) onto xmcvgnf
+   (about 10 pF), a corner near 40 kHz. The replica diode is seven w 17.5,
+   l 0.15 devices in series, 61 times the old gate area at the pair's
+   current density, because a single long device tracks the 0.15 um pair
+   about 3.5 times worse over the corners (58 against 16 mV). A scratch
+   ``.noise`` run of the awake macro with READY_INT held high gives VGN
+   4.0, 4.8 and 5.9 nV/rtHz at slow, tt and fast, about equal parts the
+   filter resistor's own noise and the flicker of xmsense and xmsink. Seven
+   series devices for xmsense and xmsink as well were tried and dropped: they
+   put about 2.7 pF on g0, which only IREF charges, and BIAS_OK came 10 to
+   14 ns later, for 0.2 to 0.7 nV less.
+
+VGN filter against the wake
+   At fast VGN is parked about 0.45 V above its awake level, and a 10 pF
+   filter can't move that through its resistor within the wake. The boost
+   replica now sits on the VGN pin itself and holds it from the fall of PD
+   until ramp1, which starts once READY_INT and BIAS_OK are both high, trips
+   about 45 ns later. Ending the boost at the first timer trip, as before,
+   left VGN 27 mV low at fast. Cutting the boost's sink before its source let
+   the source's 250 uA lift VGN by 23 mV, so the sink half now follows two
+   gate delays later. The boost hands over within -7 to +9 mV of vgnr over the
+   corners (bias_wake block bench, new figure vgn_handover_mv).
+
+VTAIL noise through the tail
+   The tail filter's resistor gave VTAIL 3.5 to 4.8 nV/rtHz at 1 MHz. It is now
+   about 370 kOhm into 40 pF (xrfilt l 400, xmcfilt w 1200), a corner near
+   11 kHz, and VTAIL carries 0.84, 1.00 and 1.18 nV/rtHz at slow, tt and fast,
+   12.2 to 12.5 dB less. The wake branch drives VTAIL directly, so the wake
+   rows hardly move, but the wake level's error of -5 mV at slow and +8 mV at
+   fast now returns through a 15 us time constant rather than 2.4 us.
+
+VGN is no longer stiff while awake
+   The NMOS gates return charge to VGN when the swing changes, because their
+   caps are nonlinear, and the filter cap now takes it up. A band change at
+   slow moves VGN by about 18 mV, which returns over about 4 us, a frequency
+   creep of about 0.07% that the 0.1% band_settle row does not see. An
+   oscillating run that starts from the awake operating point without the
+   boost sees VGN rise 45 mV at slow as the swing grows, so the model's runs
+   start with the boost on.
+
+READY after a PD pulse close to its guard
+   With the filters in place, wake_pulse at slow gives 0.632 Vpp at the READY
+   rise after the 50 ns PD pulse (1.29 Vpp before). BIAS_OK opens READY's gate
+   and, through SETTLE, switches the bank in on the same edge, and switching in
+   code 7 collapses the swing from 2.15 to 0.70 Vpp for a few ns. The slower
+   VTAIL and VGN after the pulse start the oscillation about 10 ns later, so
+   the detector's decision now falls on that edge. The row
+   ready_guard_pd_pulse is met with 32 mV to spare. Releasing SETTLE before
+   READY's gate opens would remove the race; a 20 times wake branch reached
+   only 0.71 Vpp and was not kept.
 
 Detector and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -940,20 +1085,3 @@ Start-up fault no longer reached the benches
    still simulate. It gives a start-up margin of 1.16 to 1.22 against 2
    (scratch ``signoff sim`` of the startup bench on a patched copy of commit
    2443190).
-
-Parts not built yet
--------------------
-
-Phase-noise model
-   The model is not built. When it is, it must follow two rules. First, tail
-   and bias noise reach the phase through pushing, and with AC-coupled
-   varactors the pushing vanishes at the steepest point of the C-V curve and
-   peaks away from it. The model must therefore sweep VTUNE for each of its
-   codes and corners for the largest \|df/dI_tail\| as well as the largest
-   K_V, and report the worse setting. Second, noise behind the bias filter is
-   common-mode across the balanced tank, so ``.noise`` at the tank misses it
-   and the impulse method can't reach it in the CI time. The model must take
-   the tail-current noise density at 1 MHz from ``.noise`` (reference, filter
-   and replica included, with 4kTR added for any poly resistor that ``.noise``
-   shows silent), multiply it by the simulated df/dI_tail, and add that term to
-   the total.

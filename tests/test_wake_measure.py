@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 
 import pytest
 
@@ -31,6 +32,24 @@ def ramp_wave(ready_edges, end=300e-9, start=10e-9, full=110e-9, amplitude=1.0, 
             if t >= moment:
                 level = value
         ready.append(level)
+        supply.append(VDD)
+    return time, diff, ready, supply
+
+
+def stepped_wave(ready_at, step_at, before, after, end=300e-9, chirp=0.0):
+    """Full-swing sine at the frequency before up to step_at and after beyond it, phase continuous.
+
+    chirp adds a frequency ramp, as a share of after per 100 ns from step_at on.
+    READY starts low and rises at ready_at.
+    """
+    time, diff, ready, supply = [], [], [], []
+    for index in range(int(round(end / STEP)) + 1):
+        t = index * STEP
+        late = max(t - step_at, 0.0)
+        cycles = before * min(t, step_at) + after * (late + chirp * late ** 2 / 2 / 100e-9)
+        time.append(t)
+        diff.append(math.sin(2 * math.pi * cycles))
+        ready.append(VDD if t >= ready_at else 0.0)
         supply.append(VDD)
     return time, diff, ready, supply
 
@@ -256,3 +275,55 @@ def test_rising_swing_exits_nonzero(tmp_path, capsys):
     assert code == 1
     assert "still moves" in captured.err
     assert "t_wake_ns" not in captured.out
+
+
+def test_frequency_high_at_ready():
+    print("2.4072 GHz after READY at 80 ns, 2.4 GHz from 150 ns")
+    result = run(stepped_wave(80e-9, 150e-9, FREQ * 1.003, FREQ))
+    assert result["freq_err_ready_pct"] == pytest.approx(0.3, abs=0.002)
+    assert abs(result["freq_drift_ppm_per_100ns"]) < 5
+
+
+def test_frequency_low_at_ready():
+    print("2.3952 GHz after READY at 80 ns, 2.4 GHz from 150 ns")
+    result = run(stepped_wave(80e-9, 150e-9, FREQ * 0.998, FREQ))
+    assert result["freq_err_ready_pct"] == pytest.approx(-0.2, abs=0.002)
+
+
+def test_frequency_step_after_window_moves_only_the_end():
+    print("READY at 80 ns, 20 cycles end near 88 ns, step at 95 ns")
+    result = run(stepped_wave(80e-9, 95e-9, FREQ, FREQ * 1.001))
+    assert result["freq_err_ready_pct"] == pytest.approx(-100 * 0.001 / 1.001, abs=0.002)
+
+
+def test_frequency_drift_is_measured():
+    print("frequency rises 200 ppm per 100 ns from 200 ns")
+    result = run(stepped_wave(80e-9, 200e-9, FREQ, FREQ, chirp=200e-6))
+    # the settling window sees 100 to 200 ppm of the ramp, a mean 150 ppm above 2.4 GHz
+    assert result["freq_drift_ppm_per_100ns"] == pytest.approx(200 / 1.00015, abs=2)
+
+
+def test_too_few_cycles_after_ready_fails():
+    print("READY at 290 ns leaves 23 cycles before the end at 300 ns")
+    with pytest.raises(wm.MeasureError, match="cycles follow READY"):
+        run(stepped_wave(290e-9, 150e-9, FREQ, FREQ))
+
+
+def test_main_prints_frequency_figures(tmp_path, capsys):
+    wave = stepped_wave(80e-9, 150e-9, FREQ * 1.003, FREQ, end=250e-9)
+    write_wave(tmp_path / "wake.dat", wave, pd_wave(wave[0]))
+    code = wm.main(["wake_measure", "--settle-after", "140e-9", str(tmp_path)])
+    out = capsys.readouterr().out
+    assert code == 0
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert float(printed["freq_err_ready_pct"]) == pytest.approx(0.3, abs=0.002)
+    assert abs(float(printed["freq_drift_ppm_per_100ns"])) < 5
+
+
+def test_garbled_wave_prints_no_frequency(tmp_path, capsys):
+    shutil.copy(os.path.join(CASES, "wake_freq_garbled.dat"), tmp_path / "wake.dat")
+    code = wm.main(["wake_measure", "--settle-after", "140e-9", str(tmp_path)])
+    captured = capsys.readouterr()
+    assert code == 1
+    assert "could not convert" in captured.err
+    assert "freq_err_ready_pct" not in captured.out

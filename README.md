@@ -148,7 +148,7 @@ You need these on the PATH:
 |---|---|
 | `signoff` | the project's sign-off command; it runs the benches at every corner and judges each row of the specification |
 | ngspice 45 | every simulation, with the SKY130 kit under `$PDK_ROOT` |
-| Python 3 with pytest | the bench measurements and their tests |
+| Python 3 with pytest, numpy and scipy | the bench measurements, the phase-noise and frequency model, and their tests |
 | Python 3 with the `klayout` module | the core's layout script and its picture |
 | Magic and netgen | DRC, LVS and extraction, run by `signoff` |
 
@@ -160,7 +160,7 @@ means that everything that failed stands in `signoff/pending`.
 Set up and run the main job, the clock bench of the whole macro at the typical
 corner:
 
-    python3 -m pip install pytest
+    python3 -m pip install pytest numpy scipy
     make sim BENCH=clock CORNER=tt
 
 Run the tests, which are the measurement tests followed by `signoff run` on every
@@ -176,7 +176,8 @@ and `make signoff` run both steps first.
 
 `make sim BENCH=NAME CORNER=tt|slow|fast` runs any one bench (clock, tuning, wake,
 wake_alt, wake_rails, wake_pulse, band_change, supply_ramp, ready_threshold,
-sleep, startup, buffer_loop). `make block BENCH=NAME CORNER=tt` runs a block
+sleep, startup, buffer_loop, and the model's phase_noise, phase_noise_gates and
+model_freq). `make block BENCH=NAME CORNER=tt` runs a block
 bench with stand-ins for its neighbours (core_osc, core_startup, bias_wake,
 bias_ramp, buffer_drive, detector_ready), from `benches/blocks.toml`.
 `make crossings` runs each block's shortest bench, bias_ramp, ready_threshold
@@ -192,6 +193,7 @@ tools, compares the locked files and calls `make test`.
 | `cells/` | one hand-written SPICE subcircuit per block, and the top level `satlo.spice` with the estimated wire loads between blocks |
 | `layout/` | the core's klayout.db script, the finger-folding step for its extraction and the extraction configuration |
 | `benches/` | plain ngspice decks, the shared harness, and the measurement scripts that the decks' post steps call |
+| `model/` | the phase-noise and frequency model (Python with numpy and scipy), which writes and runs its own ngspice decks through signoff's command benches |
 | `signoff/` | the configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts, their cases, and the planted faults |
 | `doc/` | the design review table, the design notes, and the datasheet curves and the CI time table with their generators |
