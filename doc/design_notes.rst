@@ -988,6 +988,22 @@ Threshold deck needed the bit-driver subcircuit
    drivers. signoff supplies only the blocks that a deck instantiates, so the
    deck includes ``cells/satlo_core.spice`` for ``satlo_core_bit``.
 
+Impulse runs stalled
+   A run of 32 impulses at slow stopped with "Timestep too small" (a step of
+   6.25e-24 s) at the first corner of an impulse, on a node in the bias. The
+   impulses are now raised cosines, which have no sharp corner, and a model
+   run that stalls is run again with its source corners moved by 1.3 ps, then
+   2.9 ps. The impulse and staircase measurements read the times that the run
+   that finished used.
+
+Frequency drift check of model_freq tripped
+   With the VGN filter in place and the model's runs starting with the boost
+   on, the oscillating run at slow, code 0, VTUNE 0.1 V moved by +0.102%
+   between its two read windows after an 8 ns settle, against the 0.1% that
+   the check allows. The settle is now 12 ns, and the same run gives an error
+   of 0.079% against the model (scratch ``signoff sim`` of model_freq at
+   slow on the cells and model of commit 1747aab).
+
 Layout
 ~~~~~~
 

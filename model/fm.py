@@ -25,10 +25,10 @@ STEPS = {
 UNITS = {0: ["xu0"], 1: ["xu1a", "xu1b"], 2: ["xu2a", "xu2b", "xu2c", "xu2d"]}
 
 FIRST_SETTLE = 70.37e-9
-SETTLE = 6e-9
-WINDOW = 4e-9
-VTUNE_SETTLE = 20e-9
-RAMP = 140e-9
+SETTLE = 5e-9
+WINDOW = 3e-9
+VTUNE_SETTLE = 15e-9
+RAMP = 100e-9
 EDGE = 100e-12
 
 

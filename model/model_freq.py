@@ -95,7 +95,7 @@ def drive_job(work, point, passes, amplitude, scale):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--half-step", action="store_true", help="run every deck at half its step")
     options = parser.parse_args()
     scale = 0.5 if options.half_step else 1.0

@@ -220,7 +220,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--count", type=int, default=32, help="impulses across the cycle")
     parser.add_argument("--runs", type=int, default=4, help="ngspice runs that share the impulses")
-    parser.add_argument("--workers", type=int, default=3)
+    parser.add_argument("--workers", type=int, default=1)
     parser.add_argument("--converge", action="store_true",
                         help="double the impulse count from 8 until the rms moves by less than 2%%")
     parser.add_argument("--gates-only", action="store_true",
