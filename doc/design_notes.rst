@@ -484,22 +484,138 @@ scratch runs of the model while it was built (bias of commit 7d8a2c9):
 The rms moves by less than 2% from 32 to 64 impulses, and the bench uses 32.
 Sixteen impulses of 100 fC gave an rms 0.3% from that of 50 fC.
 
+The staircase windows were cut from 6 ns to settle and 4 ns to read to 5 and
+3 ns, and the VTUNE ramp from 140 to 100 ns, to fit the CPU budget. At slow
+the total at 1 MHz moved from -114.44 to -114.59 dBc/Hz and no term by more
+than 0.4 dB (the phase_noise bench in the CI run of commit 1747aab against a
+scratch ``signoff sim`` on the model of commit 9fe1701).
+
+The table below is the phase_noise bench in the CI run of commit 9fe1701. The
+worst point is code 0 at 0.2 V below its steepest VTUNE at every corner,
+where the tail current's pushing through the varactors peaks. The printed
+terms are each group alone, and the total adds the groups that share a
+source as voltages, so the terms do not add up to the total exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (dBc/Hz unless named)
+     - tt
+     - slow
+     - fast
+   * - worst point, code and VTUNE (V)
+     - 0 at 0.88
+     - 0 at 0.96
+     - 0 at 0.80
+   * - carrier (GHz)
+     - 2.647
+     - 2.546
+     - 2.748
+   * - K_VCO there (MHz/V)
+     - -164
+     - -176
+     - -156
+   * - phase noise at 100 kHz
+     - -79.5
+     - -83.0
+     - -78.7
+   * - phase noise at 1 MHz
+     - -110.3
+     - -114.6
+     - -109.2
+   * - phase noise at 10 MHz
+     - -136.1
+     - -139.4
+     - -135.3
+   * - term: tank and every other source at the tank
+     - -130.7
+     - -132.1
+     - -129.7
+   * - term: pair channel noise
+     - -122.4
+     - -124.9
+     - -121.8
+   * - term: pair flicker
+     - -114.6
+     - -120.3
+     - -112.6
+   * - term: tail (VTAIL pin and tail device)
+     - -113.2
+     - -117.7
+     - -112.8
+   * - of which VTAIL pin
+     - -124.5
+     - -129.6
+     - -123.3
+   * - of which tail device
+     - -113.5
+     - -118.0
+     - -113.2
+   * - term: VGN and NMOS gates
+     - -129.0
+     - -126.5
+     - -131.4
+   * - term: varactor gates
+     - -125.7
+     - -126.3
+     - -125.7
+   * - term: bank unit nodes
+     - -138.7
+     - -137.6
+     - -137.3
+   * - figure of merit (dB)
+     - 170.8
+     - 175.6
+     - 169.5
+   * - core and bias power (mW)
+     - 6.23
+     - 5.12
+     - 7.11
+   * - rms ISF of TANKP
+     - 0.479
+     - 0.408
+     - 0.458
+   * - tank noise current (pA/rtHz)
+     - 7.54
+     - 6.87
+     - 7.97
+
+Every bias term (VGN and the NMOS gates, the VTAIL pin, the bank nodes) lies
+at least 15 dB under the -108 dBc/Hz limit at every corner. The two terms
+that hold the total back are core terms: the tail device's own flicker, which
+reaches the frequency through pushing at 18 to 31 MHz/mA there, and the pair's
+flicker, upconverted through the mean of the effective ISF. Together they
+leave 1.2 dB of margin at fast and put the -115 dBc/Hz stretch at tt out of
+reach, at -110.3 dBc/Hz. A tail device of larger gate area and a smaller
+mean effective ISF (a more symmetric waveform) are the ways to lower them,
+and both change the drawn core.
+
+The frequency model agrees with the oscillating macro within 0.090% at tt,
+0.079% at slow and 0.129% at fast over the 16 points (model_freq, same run),
+the model always high by 0.05 to 0.13%.
+
 CI time
 -------
 
-The table below comes from the clean-clone ``.ci/run`` of commit c036d6f on an
-8-core machine, which took 858 s of wall time. It was written by
-``python3 doc/cpu_table.py`` from that run's ``build/signoff/satlo`` folder, and
-it gives each single-threaded ngspice run's time from its deck being written to
-its log's last write, which with no more runs than cores is its CPU time. The
-shell's own count for the whole of ``.ci/run`` was 88.8 CPU-minutes of user time
-and 0.6 of system time, against the 180 CPU-minute budget. The longest run is a
-tuning corner at 7.9 minutes, against the 15-minute limit. The core's own
-configuration, ``signoff/satlo_core.toml``, adds 0.9 minutes in three core
-bench runs (19 s at the longest), and its DRC, LVS and extraction take about
-10 s. Every whole-macro run is on the extracted core, which made the wake,
-tuning and band-change benches 14 to 40% slower than on the schematic in the
-CI run of commit d67e20c (73.1 minutes in all there).
+The table below comes from the clean-clone ``.ci/run`` of commit 9fe1701 on an
+8-core machine, which took 1585 s of wall time. It was written by
+``python3 doc/cpu_table.py`` from that run's ``build/signoff/satlo`` folder.
+For a deck bench it gives each single-threaded ngspice run's time from its
+deck being written to its log's last write, which is its CPU time only while
+no more runs than cores share the machine, so those rows read high. For the
+model's benches, marked (model), it adds up the CPU time that the model kept
+for each of its ngspice runs, and the model's share is shown apart. The
+shell's own count for the whole of ``.ci/run`` was 170.8 CPU-minutes of user
+time and 1.6 of system time, against the 180 CPU-minute budget. The model's
+benches and the planted fault's rerun took 57.6 CPU-minutes against their 70.
+The longest single ngspice run is a tuning corner at 570 s, against the
+15-minute limit, and the phase_noise bench takes about 13 CPU-minutes a corner.
+The core's own configuration, ``signoff/satlo_core.toml``, took 31 s for its
+spec check and 14 s for DRC, LVS and extraction. An earlier clean-clone run of commit 1747aab, whose model ran three
+ngspice runs at a time inside each of signoff's own parallel runs, took
+196.8 CPU-minutes, because the machine was oversubscribed and every run
+slowed. The model now runs its decks one at a time, and its staircase windows
+were cut (above).
 
 .. list-table::
    :header-rows: 1
@@ -510,24 +626,40 @@ CI run of commit d67e20c (73.1 minutes in all there).
      - All runs (min)
    * - faults/tail_reference_three_units/run/spec/startup
      - 3
-     - 1
-     - 0.0
+     - 2
+     - 0.1
+   * - faults/vgn_filter_cap_left_out/run/spec/phase_noise_gates (model)
+     - 6
+     - 32
+     - 1.5
    * - spec/band_change
      - 2
-     - 379
-     - 12.2
+     - 516
+     - 16.5
    * - spec/buffer_loop
      - 3
      - 0
      - 0.0
    * - spec/clock
      - 5
+     - 42
+     - 3.1
+   * - spec/model_freq (model)
+     - 144
+     - 13
+     - 15.3
+   * - spec/phase_noise (model)
+     - 75
+     - 125
+     - 39.0
+   * - spec/phase_noise_gates (model)
+     - 6
      - 35
-     - 2.7
+     - 1.7
    * - spec/ready_threshold
      - 30
-     - 32
-     - 11.6
+     - 48
+     - 16.6
    * - spec/sleep
      - 1
      - 1
@@ -535,36 +667,39 @@ CI run of commit d67e20c (73.1 minutes in all there).
    * - spec/startup
      - 3
      - 1
-     - 0.0
+     - 0.1
    * - spec/supply_ramp
      - 2
-     - 205
-     - 6.2
+     - 270
+     - 8.2
    * - spec/tuning
      - 3
-     - 472
-     - 23.2
+     - 570
+     - 28.1
    * - spec/wake
      - 30
-     - 51
-     - 22.6
+     - 59
+     - 24.7
    * - spec/wake_alt
      - 3
-     - 39
-     - 1.8
+     - 49
+     - 2.3
    * - spec/wake_pulse
      - 3
-     - 132
-     - 6.0
+     - 171
+     - 8.1
    * - spec/wake_rails
      - 5
-     - 41
-     - 3.2
-   * - total
-     - 93
+     - 50
+     - 3.9
+   * - model benches
+     - 231
      -
-     - 89.5
-
+     - 57.6
+   * - total
+     - 324
+     -
+     - 169.2
 
 Design failures
 ---------------
@@ -805,6 +940,21 @@ READY after a PD pulse close to its guard
    ready_guard_pd_pulse is met with 32 mV to spare. Releasing SETTLE before
    READY's gate opens would remove the race; a 20 times wake branch reached
    only 0.71 Vpp and was not kept.
+
+Frequency far from settled when READY rises at code 7
+   The wake benches now print the frequency over the 20 cycles after READY's
+   last rise against that of the last 20 cycles of the run
+   (freq_err_ready_pct). In the CI run of commit 9fe1701 it is 0.15 to 0.19%
+   at tt, 0.06 to 0.11% at slow and 0.04 to 0.08% at fast over the wake
+   bench's 30 samples (code 0), but 4.82% for wake_alt at fast and 4.17% and
+   2.76% for wake_pulse at tt and fast (code 7, VTUNE 1.5 V). The figures at
+   code 7 were the same before the bias filters changed. At code 7 the
+   frequency is still moving when READY rises, so a PLL or a band search that
+   trusts READY there sees a frequency several percent off for a while. The
+   cause was not run down; the race of BIAS_OK and SETTLE in the entry above,
+   which switches the bank in on the edge that opens READY's gate, is the
+   likely one. No row judges the frequency at READY, and the case stays listed
+   in ``signoff/pending``.
 
 Detector and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~

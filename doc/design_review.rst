@@ -269,3 +269,130 @@ says otherwise, its figures come from the clean-clone CI run of commit c036d6f
        8.6 mV through the bit-driver overshoot). At fast with VTUNE at 0 V
        the margin is -12.0 mV (bit drivers), and at 1.98 V a varactor sees
        2.262 V; both are listed in ``signoff/pending``.
+
+Review of the drawn core
+------------------------
+
+The drawn core and its benches were reviewed by reading the netlists, benches
+and measurement scripts, with short runs of the whole macro on the folded
+C-only extraction: static steps of the bias nodes, ``.noise`` of the awake
+macro at the bias nodes, the READY threshold at a crossing, and two miswired
+macros.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it, and what it gave
+   * - 16
+     - Noise on the slow bias nodes reaches the phase as frequency
+       modulation, which the planned model could not see. VGN alone gave
+       -102.8 dBc/Hz at slow, and VTAIL -111.6 dBc/Hz at fast.
+     - critical
+     - VGN filtered at about 40 kHz (340 kOhm into 10 pF) behind a replica
+       diode of 61 times the gate area, with the boost on the filtered pin
+       through the wake. The tail filter is 370 kOhm into 40 pF. The model
+       sums every slow node at which the core senses its bias.
+     - phase_noise at every corner, printing each term (CI run of commit 9fe1701):
+       -110.3 dBc/Hz at tt, -114.6 at slow and -109.2 at fast at 1 MHz, met.
+       At the worst point the VGN and NMOS gate term is -129.0, -126.5 and
+       -131.4 dBc/Hz and the VTAIL pin's -124.5, -129.6 and -123.3 dBc/Hz,
+       each at least 15 dB under the limit. A scratch ``.noise`` run of the
+       awake macro gives VGN 4.0 to 5.9 nV/rtHz at 1 MHz (103.5 to 126.3
+       before) and VTAIL 0.84 to 1.18 (3.5 to 4.8 before). The project row
+       pn_vgn_term (VGN's share of the gate term at code 0 and VTUNE 0.1 V,
+       at most -123 dBc/Hz) gives -134.1 to -135.2 dBc/Hz, and the planted
+       fault vgn_filter_cap_left_out, which leaves the filter cap out, fails
+       it (caught in the same run; -123.4 at slow and -121.1 dBc/Hz at fast in
+       a scratch run of the patched copy). The wake rows stay met (wake_time
+       at most 72.2 ns, ready_guard at least 2.11 Vpp), and
+       ready_guard_pd_pulse falls to 0.632 Vpp at slow (design notes, "READY
+       after a PD pulse close to its guard").
+   * - 17
+     - The READY threshold has too little margin under mismatch at the
+       crossing of slow devices with low passives.
+     - major
+     - Not built yet.
+     - Open. The 3-sigma rows and their configuration are not built.
+   * - 18
+     - Rows pass a miswired macro (outputs in phase, band bits swapped).
+     - major
+     - None to the circuit.
+     - Open. The output delay, duty-cycle and band-order rows are not built.
+   * - 19
+     - K_VCO varies more than 500:1 across the tuning range.
+     - minor
+     - None under the specification's varactor.
+     - Open. The phase_noise bench prints K_VCO at each of its points; the
+       datasheet's curves are not written.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run that covers it, and what it gave
+   * - 20
+     - A sum over VGN and both NMOS gates counts VGN twice, and VBANK and
+       VBANK_LO repeat the error through the unit nodes.
+     - major
+     - The sum runs only over the nodes at which the core senses its bias
+       (both NMOS gates, the core's VTAIL pin, both varactor gates, the bank
+       unit nodes) and the tail current, each slope a partial derivative from
+       a source in series with that pin or a current into that node, and
+       one ``.noise`` run forms the sum so that shared sources add as
+       voltages.
+     - ``tests/test_model_fm.py``: two nodes joined by a resistor give the
+       downstream node's density exactly, and a sum with the upstream node's
+       total slope gives 6.0 dB more. phase_noise prints each group's term alone and the total
+       with shared sources added as voltages, and its per-source lists show
+       the bias devices in the gate and VTAIL terms.
+   * - 21
+     - The planned VTUNE points miss the tail current's largest pushing.
+     - major
+     - Each code runs at VTUNE 0.1 V, its steepest VTUNE and 0.2 V either
+       side.
+     - phase_noise at every corner over those points (CI run of commit
+       9fe1701): the worst point is code 0 at 0.2 V below its steepest VTUNE
+       at every corner (0.88, 0.96 and 0.80 V at tt, slow and fast), where the
+       tail current moves the frequency by 18 to 31 MHz/mA, against 6 to
+       26 MHz/mA at the steepest VTUNE.
+   * - 22
+     - The model as written does not fit its CPU budget.
+     - major
+     - Symmetric nodes stepped together in one staircase run per code and
+       round, core and bias without the output stages in the oscillating
+       runs, the impulse part once per corner at the worst point.
+     - The CPU table in the design notes (CI run of commit 9fe1701):
+       the model's benches and the fault's rerun take 57.6 CPU-minutes over
+       the three corners against 70, and the whole of CI 170.8 CPU-minutes of
+       user time against 180. The longest ngspice run of the model is 125 s.
+   * - 23
+     - A 12% higher READY threshold breaks the 1.23 Vpp row at the crossing
+       of fast devices with high passives.
+     - major
+     - Not built yet.
+     - Open, with finding 17.
+   * - 24
+     - A VGN filter cap the size of the tail's can't reach its awake level at
+       fast within the wake.
+     - minor
+     - The boost drives the filtered VGN pin directly until about 45 ns after
+       READY_INT and BIAS_OK, and hands over within -7 to +9 mV of the
+       replica (bias_wake block bench).
+     - The wake benches print freq_err_ready_pct (CI run of commit
+       9fe1701): 0.04 to 0.19% at code 0 over the 30 wake samples, so VGN and
+       VTAIL are near their awake levels at READY. At code 7 and VTUNE 1.5 V,
+       wake_alt gives 4.82% at fast and wake_pulse 4.17% and 2.76% at tt and
+       fast, the same as before the filters; that case is listed in
+       ``signoff/pending``.

@@ -47,65 +47,90 @@ slowly.
 ## Results
 
 Every figure below comes from `signoff run signoff/satlo.toml`, run by `.ci/run` on
-a clean clone of commit c036d6f, at the corners tt (1.8 V, 27 C), slow (ss,
+a clean clone of commit 9fe1701, at the corners tt (1.8 V, 27 C), slow (ss,
 1.62 V, -40 C, high res and cap) and fast (ff, 1.98 V, 85 C, low res and cap).
 Every bench of the whole macro runs on the C-only extraction of the drawn core,
 with the bias, buffer, detector and comparator as schematics with the estimated
 wire loads between blocks, and the Core column says so for each row. The
 Status column's "on the schematic" is signoff's word for those other blocks.
-The wake and READY threshold rows ran 10 mismatch samples at each corner. The
-table is that run's `spec/table.md` with the Core column added. The last line of
-the run was `SIGNOFF OPEN`, and every row that fails is in `signoff/pending`.
-The same run gave `SIGNOFF PASS` for the drawn core (`signoff/satlo_core.toml`),
-with core_swing at least 1.566 Vpp (slow) on the extracted core. The
-phase-noise figures (LTV model estimate) and the model agreement are not
-measured yet. The device-voltage margins over the wake miss at fast by 9 to
-31 mV, where the bit drivers' logic overshoots the 1.98 V supply on its own
-edges, and by 282 mV with VTUNE above its absolute maximum. They are met at tt
-and slow.
+The phase-noise, model-agreement and VGN rows come from the model in `model/`,
+which simulates the same extracted core and schematics in its own decks. Every
+phase-noise figure is an LTV model estimate, because ngspice has no periodic
+noise analysis. The wake and READY threshold rows ran 10 mismatch samples at
+each corner. The table is that run's `spec/table.md` with the Core column
+added. The last line of the run was `SIGNOFF OPEN`, and every row that fails is
+in `signoff/pending`. The same run gave `SIGNOFF PASS` for the drawn core
+(`signoff/satlo_core.toml`), with core_swing at least 1.566 Vpp (slow) on the
+extracted core. Phase noise at 1 MHz meets -108 dBc/Hz at every
+corner, with 1.2 dB to spare at fast, where the tail device's own flicker
+(-113.2 dBc/Hz) and the pair's flicker (-112.6 dBc/Hz) lead. The -115 dBc/Hz
+stretch at tt is missed at -110.3 dBc/Hz. The device-voltage margins over the
+wake miss at fast by 8 to 30 mV, where the bit drivers' logic overshoots the
+1.98 V supply on its own edges, and by 236 mV with VTUNE above its absolute
+maximum. They are met at tt and slow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
 | Clock output swing over VDD, typical | at least 0.8 | 1.089 |  | tt | 1.089 | 1.089 | met on the schematic | extracted |
-| Clock output swing over VDD, every corner | at least 0.8 | 1.0715 |  | fast | 1.0715 | 1.1172 | met on the schematic | extracted |
-| Lowest frequency of all codes | at most 2.38 | 2.3361 | GHz | fast | 2.1168 | 2.3361 | met on the schematic | extracted |
-| Highest frequency of all codes | at least 2.52 | 2.5676 | GHz | slow | 2.5676 | 2.7665 | met on the schematic | extracted |
-| Least overlap of adjacent bands | at least 10 | 55.58 | % | slow | 55.58 | 60.83 | met on the schematic | extracted |
-| Phase noise at 1 MHz offset (LTV model estimate) | at most -108 |  | dBc/Hz |  |  |  | not measured |  |
-| Phase noise at 1 MHz offset, typical (LTV model estimate) | at most -115 |  | dBc/Hz |  |  |  | not measured (stretch) |  |
-| Awake power | at most 11 | 7.5766 | mW | tt | 7.4265 | 7.5766 | met on the schematic | extracted |
-| Differential tank swing at 1.62 V | at least 0.8 | 1.3837 | Vpp | slow temp=-40 | 1.3837 | 2.1822 | met on the schematic | extracted |
-| PD falling to READY high with swing within 10% of settled | at most 200 | 72.01 | ns | slow sample 3 | 42.84 | 72.01 | met on the schematic | extracted |
-| Least differential swing whenever READY rises | at least 0.6 | 2.1467 | Vpp | slow sample 4 | 2.1467 | 2.7994 | met on the schematic | extracted |
-| Wake-up, stretch goal | at most 100 | 72.01 | ns | slow sample 3 | 42.84 | 72.01 | met on the schematic (stretch) | extracted |
-| Power-down current from VDD and IREF | at most 2 | 0.8965 | uA | fast | 0.8965 | 0.8965 | met on the schematic | extracted |
-| Model against extracted core, frequency error at 8 codes and both VTUNE ends | at most 2 |  | % |  |  |  | not measured |  |
-| Small-signal negative conductance over tank loss, lowest band | at least 2 | 2.3439 |  | slow | 2.3439 | 2.4439 | met on the schematic | extracted |
+| Clock output swing over VDD, every corner | at least 0.8 | 1.0715 |  | fast | 1.0715 | 1.1171 | met on the schematic | extracted |
+| Lowest frequency of all codes | at most 2.38 | 2.3363 | GHz | fast | 2.1173 | 2.3363 | met on the schematic | extracted |
+| Highest frequency of all codes | at least 2.52 | 2.5692 | GHz | slow | 2.5692 | 2.767 | met on the schematic | extracted |
+| Least overlap of adjacent bands | at least 10 | 55.58 | % | slow | 55.58 | 60.84 | met on the schematic | extracted |
+| Phase noise at 1 MHz offset (LTV model estimate) | at most -108 | -109.23 | dBc/Hz | fast | -114.59 | -109.23 | met on the schematic | extracted (model) |
+| Phase noise at 1 MHz offset, typical (LTV model estimate) | at most -115 | -110.3 | dBc/Hz | tt | -110.3 | -110.3 | missed on the schematic (stretch) | extracted (model) |
+| Awake power | at most 11 | 7.4976 | mW | tt | 7.3412 | 7.4976 | met on the schematic | extracted |
+| Differential tank swing at 1.62 V | at least 0.8 | 1.3598 | Vpp | slow temp=-40 | 1.3598 | 2.1751 | met on the schematic | extracted |
+| PD falling to READY high with swing within 10% of settled | at most 200 | 72.21 | ns | slow sample 3 | 42.43 | 72.21 | met on the schematic | extracted |
+| Least differential swing whenever READY rises | at least 0.6 | 2.1068 | Vpp | slow sample 7 | 2.1068 | 2.6793 | met on the schematic | extracted |
+| Wake-up, stretch goal | at most 100 | 72.21 | ns | slow sample 3 | 42.43 | 72.21 | met on the schematic (stretch) | extracted |
+| Power-down current from VDD and IREF | at most 2 | 0.8966 | uA | fast | 0.8966 | 0.8966 | met on the schematic | extracted |
+| Model against extracted core, frequency error at 8 codes and both VTUNE ends | at most 2 | 0.1288 | % | fast | 0.079 | 0.1288 | met on the schematic | extracted (model) |
+| Small-signal negative conductance over tank loss, lowest band | at least 2 | 2.3434 |  | slow | 2.3434 | 2.4443 | met on the schematic | extracted |
 | Phase margin of the self-biased inverter loop | at least 45 | 85.407 | deg | slow | 85.407 | 95.683 | met on the schematic | none (buffer input alone) |
-| Least differential swing whenever READY rises, with PD pulsed high mid-wake and after READY, on the extracted core | at least 0.6 | 1.29 | Vpp | slow | 1.29 | 2.5392 | met on the schematic | extracted |
-| Least margin of any core device's \|V_GS\|, \|V_GD\| or \|V_DS\| to 1.95 V or the supply, whichever is higher, from sleep through the wake, on the extracted core | at least 0 | -13.504 | mV | fast sample 8 | -13.504 | 316.77 | missed on the schematic | extracted |
-| PD falling to READY high with swing within 10% of settled, code 7 at VTUNE 1.5 V, on the extracted core | at most 200 | 83.92 | ns | slow | 53.78 | 83.92 | met on the schematic | extracted |
-| Least differential swing whenever READY rises, code 7 at VTUNE 1.5 V, on the extracted core | at least 0.6 | 1.2939 | Vpp | slow | 1.2939 | 2.5557 | met on the schematic | extracted |
-| Least core device voltage margin from sleep through the wake, code 7 at VTUNE 1.5 V, on the extracted core | at least 0 | -31.034 | mV | fast | -31.034 | 238.13 | missed on the schematic | extracted |
-| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at 0 V and at VDD, on the extracted core | at least 0 | -281.98 | mV | fast vtune=1.98 | -281.98 | -12.02 | missed on the schematic | extracted |
-| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at its absolute maximum of 1.65 V, on the extracted core | at least 0 | -8.5616 | mV | fast vtune=1.65 | -8.5616 | 99.412 | missed on the schematic | extracted |
-| Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of a core device, on the extracted core | at most 1.95 | 1.8764 | V | fast | 1.8764 | 1.8764 | met on the schematic | extracted |
+| VGN's share of the NMOS gates' frequency-modulation term at 1 MHz, code 0 at VTUNE 0.1 V, 15 dB under the phase-noise limit (LTV model estimate, extracted core) | at most -123 | -134.14 | dBc/Hz | slow | -135.21 | -134.14 | met on the schematic | extracted (model) |
+| Least differential swing whenever READY rises, with PD pulsed high mid-wake and after READY, on the extracted core | at least 0.6 | 0.6317 | Vpp | slow | 0.6317 | 2.3626 | met on the schematic | extracted |
+| Least margin of any core device's \|V_GS\|, \|V_GD\| or \|V_DS\| to 1.95 V or the supply, whichever is higher, from sleep through the wake, on the extracted core | at least 0 | -11.745 | mV | fast sample 4 | -11.745 | 317.27 | missed on the schematic | extracted |
+| PD falling to READY high with swing within 10% of settled, code 7 at VTUNE 1.5 V, on the extracted core | at most 200 | 84.58 | ns | slow | 53.36 | 84.58 | met on the schematic | extracted |
+| Least differential swing whenever READY rises, code 7 at VTUNE 1.5 V, on the extracted core | at least 0.6 | 1.2992 | Vpp | slow | 1.2992 | 2.3626 | met on the schematic | extracted |
+| Least core device voltage margin from sleep through the wake, code 7 at VTUNE 1.5 V, on the extracted core | at least 0 | -29.55 | mV | fast | -29.55 | 242.6 | missed on the schematic | extracted |
+| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at 0 V and at VDD, on the extracted core | at least 0 | -235.5 | mV | fast vtune=1.98 | -235.5 | -11.392 | missed on the schematic | extracted |
+| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at its absolute maximum of 1.65 V, on the extracted core | at least 0 | -7.651 | mV | fast vtune=1.65 | -7.651 | 102.08 | missed on the schematic | extracted |
+| Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of a core device, on the extracted core | at most 1.95 | 1.8767 | V | fast | 1.8767 | 1.8767 | met on the schematic | extracted |
 | 0.2 V steps of codes 0 and 7 over which the frequency rises by more than 0.01%, on the extracted core | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| Time for the frequency to come within 0.1% of its static value after a live band change, code 7 to 0 and 0 to 7, the worse direction, on the extracted core | at most 200 | 62.83 | ns | slow | 12.64 | 62.83 | met on the schematic | extracted |
-| End of a 1 us supply ramp from 0 V with PD low to READY high with the swing within 10% of that of a wake with the supply up, code 0 at VTUNE 0.1 V, on the extracted core | at most 200 | 130.38 | ns | slow | 68.24 | 130.38 | met on the schematic | extracted |
-| Least differential swing whenever READY rises during and after a 1 us supply ramp from 0 V with PD low, on the extracted core | at least 0.6 | 2.1451 | Vpp | slow | 2.1451 | 2.687 | met on the schematic | extracted |
-| Differential swing at the detector's input when READY first rises, the swing ramped at 0.4 mVpp/ns after BIAS_OK | at least 0.6 | 0.7296 | Vpp | slow sample 7 | 0.7296 | 0.9812 | met on the schematic | none (schematic bit drivers as loads) |
-| The same threshold against 90% of 1.375 Vpp, the least settled swing at slow (tank_swing), so that READY rises before the swing is within 10% of settled | at most 1.23 | 0.9812 | Vpp | fast sample 9 | 0.7296 | 0.9812 | met on the schematic | none (schematic bit drivers as loads) |
+| Time for the frequency to come within 0.1% of its static value after a live band change, code 7 to 0 and 0 to 7, the worse direction, on the extracted core | at most 200 | 35.21 | ns | slow | 13.11 | 35.21 | met on the schematic | extracted |
+| End of a 1 us supply ramp from 0 V with PD low to READY high with the swing within 10% of that of a wake with the supply up, code 0 at VTUNE 0.1 V, on the extracted core | at most 200 | 131.32 | ns | slow | 68.95 | 131.32 | met on the schematic | extracted |
+| Least differential swing whenever READY rises during and after a 1 us supply ramp from 0 V with PD low, on the extracted core | at least 0.6 | 2.1163 | Vpp | slow | 2.1163 | 2.6273 | met on the schematic | extracted |
+| Differential swing at the detector's input when READY first rises, the swing ramped at 0.4 mVpp/ns after BIAS_OK | at least 0.6 | 0.7307 | Vpp | slow sample 2 | 0.7307 | 0.9664 | met on the schematic | none (schematic bit drivers as loads) |
+| The same threshold against 90% of 1.375 Vpp, the least settled swing at slow (tank_swing), so that READY rises before the swing is within 10% of settled | at most 1.23 | 0.9664 | Vpp | fast sample 9 | 0.7307 | 0.9664 | met on the schematic | none (schematic bit drivers as loads) |
 
 The tuning bench also prints the least and largest K_VCO of the two swept codes,
 from adjacent points 0.2 V apart.
 
 | K_VCO (MHz/V) | tt | slow | fast |
 |---|---|---|---|
-| code 0, steepest | -210.1 | -252.0 | -201.6 |
-| code 0, flattest | -2.6 | -0.5 | -8.5 |
-| code 7, steepest | -165.9 | -178.6 | -156.3 |
-| code 7, flattest | -1.2 | -0.2 | -4.2 |
+| code 0, steepest | -211.1 | -252.8 | -202.2 |
+| code 0, flattest | -2.6 | -0.5 | -8.4 |
+| code 7, steepest | -167.0 | -179.0 | -156.6 |
+| code 7, flattest | -1.2 | -0.3 | -4.2 |
+
+The phase_noise bench prints its worst point and every term there, at 1 MHz
+and in dBc/Hz (LTV model estimate, same run). The bench runs codes 0, 4 and 7
+at VTUNE 0.1 V, at the steepest VTUNE and 0.2 V either side, and the worst
+point at every corner is code 0 at 0.2 V below its steepest VTUNE.
+
+| Term | tt | slow | fast |
+|---|---|---|---|
+| worst point, VTUNE (V) | 0.88 | 0.96 | 0.80 |
+| total at 1 MHz | -110.3 | -114.6 | -109.2 |
+| tank and every other source at the tank | -130.7 | -132.1 | -129.7 |
+| pair channel noise | -122.4 | -124.9 | -121.8 |
+| pair flicker | -114.6 | -120.3 | -112.6 |
+| tail, VTAIL pin | -124.5 | -129.6 | -123.3 |
+| tail, the tail device's own noise | -113.5 | -118.0 | -113.2 |
+| VGN and NMOS gates | -129.0 | -126.5 | -131.4 |
+| varactor gates | -125.7 | -126.3 | -125.7 |
+| bank unit nodes | -138.7 | -137.6 | -137.3 |
+| figure of merit (dB) | 170.8 | 175.6 | 169.5 |
 
 The curves below come from the same run. The tuning plot shows codes 0 and 7 over
 VTUNE, and the dotted lines are the specification's 2.38 and 2.52 GHz. The wake
