@@ -96,3 +96,17 @@ def macro(code, vtune, drive=None, loads=True, steps=None):
     lines += ["* start awake, with the VGN boost on",
               ".ic v(pd_int)=0 v(xbias.ramp1)=0 v(xbias.ramp2)={vdd}"]
     return "\n".join(lines) + "\n"
+
+
+def core_devices(netlist_text):
+    """(fields, lower-case terminal nodes, lower-case model) of each device instance of satlo_core."""
+    inside = False
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = fields[1].lower() == "satlo_core"
+            continue
+        if inside and fields[0].lower().startswith("x") and len(fields) >= 6:
+            yield fields, [field.lower() for field in fields[1:5]], fields[5].lower()

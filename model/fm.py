@@ -234,19 +234,9 @@ def steepest(vtune, frequency, span=0.1):
 
 def tail_device(netlist_text):
     """The tail device's instance line of the core, with its nodes renamed for a replica."""
-    inside = False
-    for line in netlist_text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = fields[1].lower() == "satlo_core"
-            continue
-        if inside and fields[0].lower().startswith("x") and len(fields) > 5 \
-                and fields[2].lower() == "vtail" and "nfet" in fields[5].lower():
-            ends = {fields[1].lower(), fields[3].lower()}
-            if ends == {"vss", "tail"}:
-                return " ".join(["XTAILCOPY", "tdrain", "tgate", "0", "0"] + fields[5:])
+    for fields, nodes, model in circuit.core_devices(netlist_text):
+        if "nfet" in model and nodes[1] == "vtail" and {nodes[0], nodes[2]} == {"vss", "tail"}:
+            return " ".join(["XTAILCOPY", "tdrain", "tgate", "0", "0"] + fields[5:])
     raise waveform.ModelError("no tail device with its gate on VTAIL in satlo_core")
 
 

@@ -118,26 +118,17 @@ def cycle_samples(table, start, count=PHASES):
             for name, values in table.items() if name != "time"}
 
 
-def pair_devices(netlist_text):
-    """Instance lines of the NMOS and PMOS pair devices on TANKP."""
-    found, inside = {}, False
-    for line in netlist_text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = fields[1].lower() == "satlo_core"
-            continue
-        if not inside or not fields[0].lower().startswith("x") or len(fields) < 6:
-            continue
-        nodes = [field.lower() for field in fields[1:5]]
-        model = fields[5].lower()
-        if "nfet" in model and nodes[1] == "gaten1" and "tankp" in (nodes[0], nodes[2]):
-            found["nmos"] = fields
-        if "pfet" in model and nodes[1] == "tankn" and "tankp" in (nodes[0], nodes[2]):
-            found["pmos"] = fields
+def pair_devices(netlist_text, side="tankp"):
+    """Instance lines of the NMOS and PMOS pair devices whose drain is on one tank node."""
+    other = "tankn" if side == "tankp" else "tankp"
+    gates = {"nmos": ("nfet", "gaten1" if side == "tankp" else "gaten2"), "pmos": ("pfet", other)}
+    found = {}
+    for fields, nodes, model in circuit.core_devices(netlist_text):
+        for kind, (device, gate) in gates.items():
+            if device in model and nodes[1] == gate and side in (nodes[0], nodes[2]):
+                found[kind] = fields
     if set(found) != {"nmos", "pmos"}:
-        raise waveform.ModelError(f"pair devices on TANKP not found, only {sorted(found)}")
+        raise waveform.ModelError(f"pair devices on {side.upper()} not found, only {sorted(found)}")
     return found
 
 

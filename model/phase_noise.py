@@ -149,7 +149,7 @@ def ltv_terms(work, point, sensitivity, reference, stop, netlist_text, workers):
     densities = ltv.device_densities(logs[0])
     table = noise.read(work / "tank" / "tank.dat")
     names = [devices["nmos"][0].lower(), devices["pmos"][0].lower()]
-    partners = pair_partners(netlist_text)
+    partners = [fields[0].lower() for fields in ltv.pair_devices(netlist_text, "tankn").values()]
     other = ltv.other_density(table, carrier, names + partners)
 
     differential = sensitivity - ltv.shifted(sensitivity)
@@ -172,28 +172,6 @@ def ltv_terms(work, point, sensitivity, reference, stop, netlist_text, workers):
     inside = time >= stop - 5e-9
     power_mw = float(numpy.mean(numpy.asarray(reference["supply"])[inside]) * numpy.mean(numpy.asarray(reference["v(vdd)"])[inside]) * 1e3)
     return result, other, samples, power_mw
-
-
-def pair_partners(netlist_text):
-    """Instance names of the TANKN pair devices, which .noise lists beside the TANKP ones."""
-    names, inside = [], False
-    for line in netlist_text.splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0].lower() == ".subckt":
-            inside = fields[1].lower() == "satlo_core"
-            continue
-        if not inside or len(fields) < 6 or not fields[0].lower().startswith("x"):
-            continue
-        nodes = [field.lower() for field in fields[1:5]]
-        if "nfet" in fields[5].lower() and nodes[1] == "gaten2" and "tankn" in (nodes[0], nodes[2]):
-            names.append(fields[0].lower())
-        if "pfet" in fields[5].lower() and nodes[1] == "tankp" and "tankn" in (nodes[0], nodes[2]):
-            names.append(fields[0].lower())
-    if len(names) != 2:
-        raise waveform.ModelError(f"found {len(names)} TANKN pair devices, expected 2")
-    return names
 
 
 def gate_terms(work, workers, netlist_text):

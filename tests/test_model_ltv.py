@@ -6,7 +6,7 @@ import pathlib
 import numpy
 import pytest
 
-from model import fm, ltv, phase_noise, waveform
+from model import fm, ltv, waveform
 
 CASES = pathlib.Path(__file__).parent / "cases"
 NETLIST = (CASES / "model_core_devices.spice").read_text()
@@ -15,7 +15,8 @@ NETLIST = (CASES / "model_core_devices.spice").read_text()
 def test_pair_and_tail_devices_are_found_in_the_core_alone():
     devices = ltv.pair_devices(NETLIST)
     assert devices["nmos"][0] == "XM1" and devices["pmos"][0] == "XM2"
-    assert phase_noise.pair_partners(NETLIST) == ["xm11", "xm35"]
+    partners = ltv.pair_devices(NETLIST, "tankn")
+    assert partners["nmos"][0] == "XM35" and partners["pmos"][0] == "XM11"
     copy = fm.tail_device(NETLIST)
     print(copy)
     assert copy.startswith("XTAILCOPY tdrain tgate 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5")
