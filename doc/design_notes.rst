@@ -615,7 +615,14 @@ spec check and 14 s for DRC, LVS and extraction. An earlier clean-clone run of c
 ngspice runs at a time inside each of signoff's own parallel runs, took
 196.8 CPU-minutes, because the machine was oversubscribed and every run
 slowed. The model now runs its decks one at a time, and its staircase windows
-were cut (above).
+were cut (above). The last clean-clone run, of commit e019163 (the same
+figures, since it only moved the model's device search into one function),
+took 176.4 CPU-minutes of user time and 1.6 of system time in 1620 s, so the
+margin under the 180 CPU-minute budget is small, and the load of the machine
+moves the count by a few minutes from run to run. The deck benches of the
+whole macro read 117 minutes in the table of that run, against 89.5 in the
+run of commit c036d6f, while their own runs are unchanged apart from the bias,
+so most of that rise is the slowing of every run on a fully loaded machine.
 
 .. list-table::
    :header-rows: 1
