@@ -67,7 +67,12 @@ def fm_points(work, workers):
         point["kvco"] = fm.local_slope(*curves[point["code"]], point["vtune"])
         if point["kvco"] is None:
             raise waveform.ModelError(f"no tuning slope at code {point['code']}, VTUNE {point['vtune']:.3f} V")
-    return points, centres
+    return points
+
+
+def frequency_density(table, offset):
+    """Density of a weighted sum's .noise output, in Hz^2/Hz (the sums are formed in MHz)."""
+    return (noise.density(table, "onoise_spectrum", offset) * 1e6) ** 2
 
 
 def fm_noise(work, points, netlist_text, workers):
@@ -86,10 +91,7 @@ def fm_noise(work, points, netlist_text, workers):
         point["fm"] = {}
         for output in point["outputs"]:
             table = noise.read(folder / f"fm_{output}.dat")
-            point["fm"][output] = {offset: (noise.density(table, "onoise_spectrum", offset) * 1e6) ** 2
-                                   for offset in OFFSETS}
-            if output == "total":
-                point["fm_sources"] = noise.sources(table, 1e6)
+            point["fm"][output] = {offset: frequency_density(table, offset) for offset in OFFSETS}
         tail = noise.read(folder / "tail_current.dat")
         point["tail_own"] = {offset: terms.frequency_density(point["slopes"]["tail"],
                                                              noise.density(tail, "onoise_spectrum", offset))
@@ -135,8 +137,8 @@ def impulses(work, point, count, runs, workers, charge=ltv.CHARGE):
         table = spice.read_table(work / f"isf_{count}_{run}" / "impulses.dat", required=("vd",))
         found += ltv.steps(table, reference, [time + shifts[run + 1] for time in times], charge)
     phases, steps = zip(*found)
-    grid, sensitivity = ltv.on_grid(phases, steps)
-    return grid, sensitivity, reference, stop
+    _, sensitivity = ltv.on_grid(phases, steps)
+    return sensitivity, reference, stop
 
 
 def ltv_terms(work, point, sensitivity, reference, stop, netlist_text, workers):
@@ -184,7 +186,7 @@ def gate_terms(work, workers, netlist_text):
     [log] = spice.run_all([(deck, work / "gates_noise", "noise")], workers)
     check_awake(log)
     table = noise.read(work / "gates_noise" / "fm_gates.dat")
-    density = (noise.density(table, "onoise_spectrum", 1e6) * 1e6) ** 2
+    density = frequency_density(table, 1e6)
     sources = noise.sources(table, 1e6)
     bias = sum(value for name, value in sources.items() if "xbias." in name) / sum(sources.values())
     say(f"NMOS gates {point['slopes']['gates'] / 1e6:.1f} MHz/V per gate at code 0, VTUNE {LOW_VTUNE} V; "
@@ -213,7 +215,7 @@ def main():
     say(f"phase noise at corner {corner}, an LTV model estimate")
 
     # modulation part at every point
-    points, centres = fm_points(work, options.workers)
+    points = fm_points(work, options.workers)
     for point in points:
         point["level"] = round(point["vtune"], 3)
     fm_noise(work, points, netlist_text, options.workers)
@@ -229,7 +231,7 @@ def main():
     counts = [8, 16, 32, 64] if options.converge else [options.count]
     by_count = {}
     for count in counts:
-        grid, sensitivity, reference, stop = impulses(work, worst, count, options.runs, options.workers)
+        sensitivity, reference, stop = impulses(work, worst, count, options.runs, options.workers)
         by_count[count] = isf.rms(sensitivity)
         say(f"{count} impulses: rms phase step {by_count[count] * 1e-15:.5g} rad per fC")
     if options.converge:
