@@ -11,6 +11,8 @@ IKICK xdut.tankp xdut.tankn pulse(0 200u 0.1n 50p 50p 100p)
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 let setting_code = vector(2)
 let setting_vtune = vector(2)
 let setting_code[0] = 7
@@ -93,6 +95,9 @@ while k < 2
   let stress = max(stress, vecmax(abs(v(xdut.xcore.xu2a.left) - v(xdut.xcore.gate2))))
   let stress = max(stress, vecmax(abs(v(xdut.xcore.xu2a.right) - v(xdut.xcore.gate2))))
   let stress = max(stress, vecmax(abs(v(xdut.xcore.xu2a.left) - v(xdut.xcore.xu2a.right))))
+
+  * write the outputs for their delay and duty cycle
+  wrdata clock_code{$&c}.dat vd v(outp) v(outn) v(vddm)
 
   echo "setting code $&c vtune $&t"
   print freq_ghz swing_vpp out_frac power_mw vds_tail vds_nmos stress

@@ -2,10 +2,12 @@ satlo READY threshold bench
 .include $ROOT/cells/satlo_core.spice
 
 * swing ramp and run length
-* The swing holds at 0.3 Vpp through the wake, climbs to 0.5 Vpp by ramp_start
-* and then rises by slope Vpp per second. The detector and comparator lag the
-* swing by 22 to 26 ns, so 0.4 mVpp per ns reads READY 1.0 to 1.4% high.
-.param ramp_start=100n slope=4e5 swing_idle=0.3 swing_low=0.5 swing_high=1.4
+* The swing holds at 0.3 Vpp through the wake, climbs to 0.55 Vpp by ramp_start
+* and then rises by slope Vpp per second. A threshold under 0.55 Vpp still
+* reads under the 0.6 Vpp guard, as READY then rises on the climb. The detector
+* and comparator lag the swing by 22 to 26 ns, so 0.4 mVpp per ns reads READY
+* 1.0 to 1.4% high.
+.param ramp_start=100n slope=4e5 swing_idle=0.3 swing_low=0.55 swing_high=1.4
 .param thr_step=40p thr_stop={ramp_start + (swing_high - swing_low)/slope}
 .csparam thr_step={thr_step}
 .csparam thr_stop={thr_stop}

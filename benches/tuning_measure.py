@@ -79,6 +79,12 @@ def rising_steps(frequencies):
                if upper - lower > RISE_LIMIT * lower)
 
 
+def band_order_faults(points):
+    """Codes whose band centre, the mean of both VTUNE ends, does not fall below the code under it."""
+    centres = [sum(points[(code, vtune)] for vtune in ENDS) / len(ENDS) for code in range(8)]
+    return sum(1 for lower, upper in zip(centres, centres[1:]) if upper >= lower)
+
+
 def overlap_pct(lower, upper):
     """Shared span of two bands over the narrower span, in percent."""
     shared = min(lower[1], upper[1]) - max(lower[0], upper[0])
@@ -97,6 +103,7 @@ def summarize(points):
         "f_max_ghz": max(high for _, high in spans.values()) / 1e9,
         "overlap_min_pct": min(overlaps),
         "bands": spans,
+        "band_order_faults": band_order_faults(points),
         "rising_steps": 0,
         "kvco": {},
     }
@@ -127,6 +134,7 @@ def main(argv):
         print(f"kvco_min_code{code}_mhz_per_v = {least:.2f}")
         print(f"kvco_max_code{code}_mhz_per_v = {largest:.2f}")
     print(f"rising_steps = {result['rising_steps']}")
+    print(f"band_order_faults = {result['band_order_faults']}")
     return 0
 
 

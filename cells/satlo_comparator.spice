@@ -11,8 +11,10 @@ xtail TAIL PMOS_GATE VDD_MIRROR VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.3
 * compare the hold nodes
 * The pair sits in its own well tied to the tail, because the inputs are near
 * 0.3 V and the body effect would take the tail out of saturation at 1.62 V.
-xinput_p MIRROR INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xinput_m OUT INM TAIL TAIL sky130_fd_pr__pfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* The loads stay small. Larger loads slow MIRROR after a short PD pulse, and
+* OUT then rises before xload_out conducts, which raises READY early.
+xinput_p MIRROR INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   $ 80 um2 for matching
+xinput_m OUT INM TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   $ 80 um2 for matching
 xload_diode MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xload_out OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

@@ -1251,8 +1251,15 @@ Start-up fault no longer reached the benches
    The planted fault nmos_coupling_same_side changes ``cells/satlo_core.spice``.
    With every row on the extracted core, the CI run of commit 2443190 found the
    folded extraction of the unchanged layout no longer matching the patched
-   schematic, and the start-up runs ended in an error, which is no catch. That
-   fault stays listed, as a miss in ``signoff/pending``. A second start-up
+   schematic, and the start-up runs ended in an error, which is no catch. The
+   patch now draws the same slip in ``layout/satlo_core.py`` as well, with each
+   NMOS gate route run to the wrong side edge, where the coupling MIM under the
+   trunk of its own drain picks it up, and the fault's entry rebuilds the
+   extraction (``build = "make extract"``). On a patched copy of the working
+   tree of commit 4a62240, LVS of the patched layout against the patched
+   schematic matched and the startup bench gave a start-up margin of -0.53 at
+   tt, -0.32 at slow and -0.80 at fast against 2 (2.44 unpatched at tt), so
+   core_startup catches it. A second start-up
    fault, tail_reference_three_units, draws the bias's reference diode as
    three of the tail's units, in the schematic of the bias, which the benches
    still simulate. It gives a start-up margin of 1.16 to 1.22 against 2

@@ -1,10 +1,12 @@
-"""Datasheet curves from a signoff run: band coverage and wake-up.
+"""Datasheet curves from a signoff run and the tuning sweep.
 
-Writes doc/tuning.png and doc/wake.png from build/signoff/satlo/spec, which
-`signoff run signoff/satlo.toml` leaves behind.
+Writes doc/tuning.png, doc/wake.png and doc/phase_noise.png from
+build/signoff/satlo/spec, which `signoff run signoff/satlo.toml` leaves behind,
+and doc/tuning_sweep.png from the tables of `make tuning-sweep` in build/sweeps.
 """
 
 import argparse
+import csv
 import os
 import sys
 
@@ -65,13 +67,72 @@ def plot_wake(spec, output):
     finish(figure, axes, "time (ns), PD falls at 10 ns", "swing (Vpp), READY/VDD dotted", output)
 
 
+def run_figures(path):
+    """The "name = value" figures of a command bench's log."""
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            name, sign, value = line.partition(" = ")
+            if sign and name.strip().isidentifier():
+                figures[name.strip()] = float(value)
+    return figures
+
+
+def plot_phase_noise(spec, output):
+    figure, axes = plt.subplots(figsize=(6, 3.5))
+    offsets = (1e5, 1e6, 1e7)
+    for corner, colour in zip(CORNERS, COLOURS):
+        path = os.path.join(spec, "phase_noise", corner, "command.log")
+        print(f"plot_curves: reading {path}")
+        figures = run_figures(path)
+        try:
+            levels = [figures[f"pn_{label}_dbc"] for label in ("100k", "1m", "10m")]
+        except KeyError as missing:
+            sys.exit(f"plot_curves: {path} has no figure {missing}")
+        axes.semilogx(offsets, levels, marker="o", color=colour,
+                      label=f"{corner}, code {int(figures['worst_code'])} at {figures['worst_vtune_v']:.2f} V")
+    axes.plot([1e6], [-108], marker="x", color="black", linestyle="none", label="limit at 1 MHz")
+    axes.grid(True, which="both", linewidth=0.3)
+    finish(figure, axes, "offset (Hz)", "L (dBc/Hz), LTV model estimate", output, loc="upper right")
+
+
+def plot_sweep(sweeps, output):
+    figure, grid = plt.subplots(2, 3, figsize=(9, 5), sharex=True, sharey="row")
+    colours = plt.cm.viridis([code / 7 for code in range(8)])
+    for column, corner in enumerate(CORNERS):
+        path = os.path.join(sweeps, f"tuning_{corner}.csv")
+        print(f"plot_curves: reading {path}")
+        with open(path, newline="") as handle:
+            rows = [row for row in csv.DictReader(handle) if row["status"] == "ok"]
+        for code in range(8):
+            mine = [row for row in rows if int(row["code"]) == code]
+            vtune = [float(row["vtune_v"]) for row in mine]
+            grid[0][column].plot(vtune, [float(row["f_ghz"]) for row in mine], color=colours[code],
+                                 label=f"code {code}")
+            grid[1][column].plot(vtune, [float(row["kvco_mhz_per_v"]) for row in mine], color=colours[code])
+        grid[0][column].set_title(corner, fontsize=9)
+        for level in (2.38, 2.52):
+            grid[0][column].axhline(level, color="grey", linestyle=":", linewidth=0.8)
+        grid[1][column].set_xlabel("VTUNE (V)")
+    grid[0][0].set_ylabel("frequency (GHz)")
+    grid[1][0].set_ylabel("K_VCO (MHz/V)")
+    handles, labels = grid[0][0].get_legend_handles_labels()
+    figure.legend(handles, labels, frameon=False, fontsize=8, loc="center right")
+    figure.tight_layout(rect=(0, 0, 0.89, 1))
+    figure.savefig(output, dpi=100)
+    print(f"plot_curves: wrote {output}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--spec", default="build/signoff/satlo/spec")
+    parser.add_argument("--sweeps", default="build/sweeps")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args()
     plot_tuning(args.spec, os.path.join(args.out, "tuning.png"))
     plot_wake(args.spec, os.path.join(args.out, "wake.png"))
+    plot_phase_noise(args.spec, os.path.join(args.out, "phase_noise.png"))
+    plot_sweep(args.sweeps, os.path.join(args.out, "tuning_sweep.png"))
 
 
 if __name__ == "__main__":

@@ -184,7 +184,7 @@ def slopes(table, code, sequence, times, only=None):
     for level in dict.fromkeys(state["vtune"] for state in sequence):
         here = [read for read in reads if read["vtune"] == level]
         base = [read for read in here if read["group"] is None][0]
-        result = {"vtune": base["means"]["v(vtune)"], "frequency": base["frequency"], "slopes": {}}
+        result = {"vtune": base["means"]["v(vtune)"], "vtune_set": level, "frequency": base["frequency"], "slopes": {}}
         for group, nodes in node_groups.items():
             up = [read for read in here if read["group"] == group and read["sign"] > 0][0]
             down = [read for read in here if read["group"] == group and read["sign"] < 0][0]

@@ -47,19 +47,19 @@ def staircase_runs(work, plans, workers):
     return results
 
 
-def fm_points(work, workers):
+def fm_points(work, workers, codes=CODES, levels=levels_around):
     """Slopes at every point, from two rounds of staircase runs per code."""
     points, centres, curves = [], {}, {}
-    plans = [(f"fm_{code}_low", code, [LOW_VTUNE], True, None) for code in CODES]
-    for code, (table, sequence, times) in zip(CODES, staircase_runs(work, plans, workers)):
+    plans = [(f"fm_{code}_low", code, [LOW_VTUNE], True, None) for code in codes]
+    for code, (table, sequence, times) in zip(codes, staircase_runs(work, plans, workers)):
         points += [dict(level, code=code) for level in fm.slopes(table, code, sequence, times)]
         curves[code] = fm.tuning_curve(table, times[-1][2])
         centres[code], kvco = fm.steepest(*curves[code])
         say(f"code {code}: steepest tuning {kvco / 1e6:.1f} MHz/V at VTUNE {centres[code]:.2f} V")
 
-    plans = [(f"fm_{code}_steep", code, [level for level in levels_around(centres[code]) if level != LOW_VTUNE],
-              False, None) for code in CODES]
-    for code, (table, sequence, times) in zip(CODES, staircase_runs(work, plans, workers)):
+    plans = [(f"fm_{code}_steep", code, [level for level in levels(centres[code]) if level != LOW_VTUNE],
+              False, None) for code in codes]
+    for code, (table, sequence, times) in zip(codes, staircase_runs(work, plans, workers)):
         points += [dict(level, code=code) for level in fm.slopes(table, code, sequence, times)]
 
     # K_VCO at each point from the ramp, for the PLL beside the phase noise
@@ -196,6 +196,44 @@ def gate_terms(work, workers, netlist_text):
     return 0
 
 
+def estimate(work, point, options, netlist_text):
+    """The impulse part at one point added to its modulation terms; the figures of that point."""
+    counts = [8, 16, 32, 64] if options.converge else [options.count]
+    by_count = {}
+    for count in counts:
+        sensitivity, reference, stop = impulses(work, point, count, options.runs, options.workers)
+        by_count[count] = isf.rms(sensitivity)
+        say(f"{count} impulses: rms phase step {by_count[count] * 1e-15:.5g} rad per fC")
+    if options.converge:
+        say(f"the rms settles within 2% at {isf.settled(by_count)} impulses")
+    ltv_parts, other, samples, power_mw = ltv_terms(work, point, sensitivity, reference, stop,
+                                                    netlist_text, options.workers)
+
+    # add the parts at each offset
+    amplitude = 0.5 * (numpy.max(samples["vd"]) - numpy.min(samples["vd"]))
+    capacitance = 1 / ((2 * math.pi * point["frequency"]) ** 2 * circuit.COIL_HENRY)
+    gamma_rms = isf.rms(sensitivity) * capacitance * amplitude
+    figures = {}
+    for offset in OFFSETS:
+        modulation, modulation_total = fm_terms(point, offset)
+        parts = dict(ltv_parts[offset], **modulation)
+        total = terms.total(ltv_parts[offset]) + modulation_total
+        label = {1e5: "100k", 1e6: "1m", 1e7: "10m"}[offset]
+        figures[f"pn_{label}_dbc"] = terms.dbc(total)
+        if offset == 1e6:
+            for name, value in parts.items():
+                figures[f"pn_term_{name}_dbc"] = terms.dbc(value)
+    figures["fom_dbc"] = terms.figure_of_merit(figures["pn_1m_dbc"], point["frequency"], 1e6, power_mw)
+    figures["worst_code"] = point["code"]
+    figures["worst_vtune_v"] = point["vtune"]
+    figures["carrier_ghz"] = point["frequency"] / 1e9
+    figures["kvco_mhz_per_v"] = point["kvco"] / 1e6
+    figures["isf_rms"] = gamma_rms
+    figures["tank_noise_pa_rthz"] = math.sqrt(other) * 1e12
+    figures["core_power_mw"] = power_mw
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--count", type=int, default=32, help="impulses across the cycle")
@@ -227,40 +265,7 @@ def main():
     worst = terms.worst(points, "fm_dbc")
     say(f"worst point: code {worst['code']} at VTUNE {worst['vtune']:.3f} V")
 
-    # impulse part at the worst point
-    counts = [8, 16, 32, 64] if options.converge else [options.count]
-    by_count = {}
-    for count in counts:
-        sensitivity, reference, stop = impulses(work, worst, count, options.runs, options.workers)
-        by_count[count] = isf.rms(sensitivity)
-        say(f"{count} impulses: rms phase step {by_count[count] * 1e-15:.5g} rad per fC")
-    if options.converge:
-        say(f"the rms settles within 2% at {isf.settled(by_count)} impulses")
-    ltv_parts, other, samples, power_mw = ltv_terms(work, worst, sensitivity, reference, stop,
-                                                    netlist_text, options.workers)
-
-    # add and print
-    amplitude = 0.5 * (numpy.max(samples["vd"]) - numpy.min(samples["vd"]))
-    capacitance = 1 / ((2 * math.pi * worst["frequency"]) ** 2 * circuit.COIL_HENRY)
-    gamma_rms = isf.rms(sensitivity) * capacitance * amplitude
-    figures = {}
-    for offset in OFFSETS:
-        modulation, modulation_total = fm_terms(worst, offset)
-        parts = dict(ltv_parts[offset], **modulation)
-        total = terms.total(ltv_parts[offset]) + modulation_total
-        label = {1e5: "100k", 1e6: "1m", 1e7: "10m"}[offset]
-        figures[f"pn_{label}_dbc"] = terms.dbc(total)
-        if offset == 1e6:
-            for name, value in parts.items():
-                figures[f"pn_term_{name}_dbc"] = terms.dbc(value)
-    figures["fom_dbc"] = terms.figure_of_merit(figures["pn_1m_dbc"], worst["frequency"], 1e6, power_mw)
-    figures["worst_code"] = worst["code"]
-    figures["worst_vtune_v"] = worst["vtune"]
-    figures["carrier_ghz"] = worst["frequency"] / 1e9
-    figures["kvco_mhz_per_v"] = worst["kvco"] / 1e6
-    figures["isf_rms"] = gamma_rms
-    figures["tank_noise_pa_rthz"] = math.sqrt(other) * 1e12
-    figures["core_power_mw"] = power_mw
+    figures = estimate(work, worst, options, netlist_text)
     say("slopes of every point, per node")
     for point in points:
         say(f"code {point['code']} VTUNE {point['vtune']:.3f} V: K_VCO {point['kvco'] / 1e6:.1f} MHz/V, "

@@ -121,6 +121,53 @@ def test_gap_gives_negative_overlap():
     assert tm.summarize(plan(spans))["overlap_min_pct"] < 0
 
 
+def test_ladder_in_order():
+    assert tm.summarize(plan(ladder()))["band_order_faults"] == 0
+
+
+def test_adjacent_codes_exchanged_fail():
+    print("codes 3 and 4 exchanged: code 4 centre above code 3")
+    spans = ladder()
+    spans[3], spans[4] = spans[4], spans[3]
+    result = tm.summarize(plan(spans))
+    assert result["band_order_faults"] == 1
+    assert result["overlap_min_pct"] == pytest.approx(37.5)
+
+
+def test_b0_and_b2_swapped_fail():
+    print("B0 and B2 swapped at the core: codes 1 and 4, 3 and 6 exchanged")
+    spans = ladder()
+    swapped = dict(spans)
+    for first, second in ((1, 4), (3, 6)):
+        swapped[first], swapped[second] = spans[second], spans[first]
+    result = tm.summarize(plan(swapped))
+    # code 2 over 1, code 4 over 3 and code 5 over 4 rise
+    assert result["band_order_faults"] == 3
+    assert result["overlap_min_pct"] == pytest.approx(37.5)
+    assert result["f_min_ghz"] == tm.summarize(plan(spans))["f_min_ghz"]
+
+
+def test_equal_centres_fail():
+    spans = ladder()
+    spans[6] = spans[5]
+    assert tm.summarize(plan(spans))["band_order_faults"] == 1
+
+
+def test_centre_from_vtune_ends_only():
+    print("code 7 peaks at 0.9 V above code 6, its ends still below")
+    points = plan(ladder())
+    points[(7, 0.9)] = 2.70e9
+    assert tm.summarize(points)["band_order_faults"] == 0
+
+
+def test_swapped_log_case_fails():
+    print("tt tuning log with B0 and B2 swapped")
+    result = tm.summarize(tm.read_points(os.path.join(CASES, "tuning_b0_b2_swapped.log")))
+    assert result["band_order_faults"] > 0
+    assert result["rising_steps"] == 0
+    assert result["overlap_min_pct"] > 10
+
+
 def test_drift_fails(tmp_path):
     path = tmp_path / "run.log"
     path.write_text("tuning_point 0 0.1 2.500e9 2.503e9\n")
@@ -176,6 +223,7 @@ def test_main_prints_every_figure(tmp_path, capsys):
     assert tm.main(["tuning_measure", str(tmp_path)]) == 0
     out = capsys.readouterr().out
     assert "rising_steps = 0" in out
+    assert "band_order_faults = 0" in out
     assert "kvco_min_code0_mhz_per_v = -57.14" in out
     assert "kvco_max_code7_mhz_per_v = -57.14" in out
     assert "band7_low_ghz = 2.23000" in out

@@ -173,8 +173,7 @@ You need these on the PATH:
 |---|---|
 | `signoff` | the project's sign-off command; it runs the benches at every corner and judges each row of the specification |
 | ngspice 45 | every simulation, with the SKY130 kit under `$PDK_ROOT` |
-| Python 3 with pytest, numpy and scipy | the bench measurements, the phase-noise and frequency model, and their tests |
-| Python 3 with the `klayout` module | the core's layout script and its picture |
+| Python 3 with its `venv` module | the bench measurements, the phase-noise and frequency model, the layout script and the tests, in an environment that make sets up |
 | Magic and netgen | DRC, LVS and extraction, run by `signoff` |
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN`
@@ -182,16 +181,16 @@ means that everything that failed stands in `signoff/pending`.
 
 ## Running
 
-Set up and run the main job, the clock bench of the whole macro at the typical
-corner:
+Run the main job, the clock bench of the whole macro at the typical corner, and
+then the tests, which are the measurement tests followed by `signoff run` on
+every configuration in `signoff/`:
 
-    python3 -m pip install pytest numpy scipy
     make sim BENCH=clock CORNER=tt
-
-Run the tests, which are the measurement tests followed by `signoff run` on every
-configuration in `signoff/`:
-
     make test
+
+Both make their own Python environment in `build/venv` first (pytest, numpy
+and scipy, and klayout where the system has none), and run every step with it
+first on the PATH.
 
 `make layout` draws the core into `build/layout/satlo_core.gds` and prints the
 resistance of its tank paths. `make extract` then extracts it with Magic and
