@@ -4,7 +4,13 @@
 VSUP vdd 0 {vdd}
 
 * place the core on its inductor
-XCORE tankp tankn vtune b0 b1 b2 vtail vgn vbank vbanklo 0 vdd 0 satlo_core
+* The core sits one level down, as in the whole macro, because signoff renames
+* a probe two levels into an extracted cell at the top (xcore.xu0.left becomes
+* xcore.xu0_left), which the folded extraction does not hold.
+.subckt core_wrap tankp tankn vtune b0 b1 b2 vtail vgn vbank vbanklo settle vdd vss
+xcore tankp tankn vtune b0 b1 b2 vtail vgn vbank vbanklo settle vdd vss satlo_core
+.ends core_wrap
+XWRAP tankp tankn vtune b0 b1 b2 vtail vgn vbank vbanklo 0 vdd 0 core_wrap
 XIND tankp tankn 0 satlo_ind
 
 * load with wiring and buffer and detector inputs
@@ -37,16 +43,16 @@ RLF vtune lf 10k
 CLF lf 0 10p
 
 * kick one nmos gate to start
-.ic v(xcore.gaten1)=1.15
+.ic v(xwrap.xcore.gaten1)=1.15
 
 .control
 set num_threads=1
-save v(vdd) v(tankp) v(tankn) v(xcore.tail) i(vsup) v(vtune) v(vtail)
-save v(xcore.gaten1) v(xcore.varp) v(xcore.xu0.left) v(xcore.gate0) v(xcore.xu2a.left) v(xcore.gate2)
+save v(vdd) v(tankp) v(tankn) v(xwrap.xcore.tail) i(vsup) v(vtune) v(vtail)
+save v(xwrap.xcore.gaten1) v(xwrap.xcore.varp) v(xwrap.xcore.xu0.left) v(xwrap.xcore.gate0) v(xwrap.xcore.xu2a.left) v(xwrap.xcore.gate2)
 
 * set vgn so the tail node sits at 0.25 V
 dc vgn 0.8 1.4 0.002
-meas dc vgn_set when v(xcore.tail)=0.25
+meas dc vgn_set when v(xwrap.xcore.tail)=0.25
 let vh = v(vdd)[0]
 let vgn_value = vgn_set
 echo "vgn_v = $&vgn_value"
@@ -87,9 +93,9 @@ while k < 8
     meas tran tlast when vdiff=0 rise=21 td=30n
     meas tran swing pp vdiff from=30n to=40n
     meas tran isup avg i(vsup) from=30n to=40n
-    meas tran vtail_avg avg v(xcore.tail) from=30n to=40n
+    meas tran vtail_avg avg v(xwrap.xcore.tail) from=30n to=40n
     meas tran vdrain_zc find v(tankp) at=tfirst
-    meas tran vtail_zc find v(xcore.tail) at=tfirst
+    meas tran vtail_zc find v(xwrap.xcore.tail) at=tfirst
     let freq = 20/(tlast - tfirst)/1e9
     let idd = -isup*1e3
     let vdsn = vdrain_zc - vtail_zc
@@ -105,15 +111,15 @@ while k < 8
     let vp = vecmax(abs(v(vdd) - v(tankn)))
     let vp = max(vp, vecmax(abs(v(vdd) - v(tankp))))
     let vp = max(vp, vecmax(abs(v(tankp) - v(tankn))))
-    let vn = vecmax(abs(v(xcore.gaten1) - v(xcore.tail)))
-    let vn = max(vn, vecmax(abs(v(xcore.gaten1) - v(tankp))))
-    let vn = max(vn, vecmax(abs(v(tankp) - v(xcore.tail))))
-    let vv = vecmax(abs(v(xcore.varp) - v(vtune)))
-    let vb = vecmax(abs(v(xcore.gate0) - v(xcore.xu0.left)))
-    let vb = max(vb, vecmax(abs(v(xcore.gate2) - v(xcore.xu2a.left))))
-    let vb = max(vb, vecmax(abs(v(xcore.xu0.left))))
-    let vm = vecmax(abs(v(vtail) - v(xcore.tail)))
-    let vm = max(vm, vecmax(abs(v(xcore.tail))))
+    let vn = vecmax(abs(v(xwrap.xcore.gaten1) - v(xwrap.xcore.tail)))
+    let vn = max(vn, vecmax(abs(v(xwrap.xcore.gaten1) - v(tankp))))
+    let vn = max(vn, vecmax(abs(v(tankp) - v(xwrap.xcore.tail))))
+    let vv = vecmax(abs(v(xwrap.xcore.varp) - v(vtune)))
+    let vb = vecmax(abs(v(xwrap.xcore.gate0) - v(xwrap.xcore.xu0.left)))
+    let vb = max(vb, vecmax(abs(v(xwrap.xcore.gate2) - v(xwrap.xcore.xu2a.left))))
+    let vb = max(vb, vecmax(abs(v(xwrap.xcore.xu0.left))))
+    let vm = vecmax(abs(v(vtail) - v(xwrap.xcore.tail)))
+    let vm = max(vm, vecmax(abs(v(xwrap.xcore.tail))))
     set freq_text = "$&freq"
     set vp_text = "$&vp"
     set vn_text = "$&vn"
