@@ -4,9 +4,9 @@ satlo READY threshold bench
 * swing ramp and run length
 * The swing holds at 0.3 Vpp through the wake, climbs to 0.55 Vpp by ramp_start
 * and then rises by slope Vpp per second. A threshold under 0.55 Vpp still
-* reads under the 0.6 Vpp guard, as READY then rises on the climb. The detector
-* and comparator lag the swing by 22 to 26 ns, so 0.4 mVpp per ns reads READY
-* 1.0 to 1.4% high.
+* reads under the 0.6 Vpp guard, as READY then rises on the climb. READY lags
+* the swing through the detector and comparator, so the ramp reads the
+* threshold a little high, and the post step prints the comparator's own delay.
 .param ramp_start=100n slope=4e5 swing_idle=0.3 swing_low=0.55 swing_high=1.4
 .param thr_step=40p thr_stop={ramp_start + (swing_high - swing_low)/slope}
 .csparam thr_step={thr_step}

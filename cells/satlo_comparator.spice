@@ -11,12 +11,17 @@ xtail TAIL PMOS_GATE VDD_MIRROR VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.3
 * compare the hold nodes
 * The pair sits in its own well tied to the tail, because the inputs are near
 * 0.3 V and the body effect would take the tail out of saturation at 1.62 V.
-* The loads stay small. Larger loads slow MIRROR after a short PD pulse, and
-* OUT then rises before xload_out conducts, which raises READY early.
 xinput_p MIRROR INP TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   $ 80 um2 for matching
 xinput_m OUT INM TAIL TAIL sky130_fd_pr__pfet_01v8 w=80 l=1 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9   $ 80 um2 for matching
-xload_diode MIRROR MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload_out OUT MIRROR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* load the pair
+* The loads are degenerated rather than enlarged. Larger loads slow MIRROR
+* after a short PD pulse, and OUT then rises before xload_out conducts, which
+* raises READY early.
+xload_diode MIRROR MIRROR LOAD_DIODE_SOURCE VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_out OUT MIRROR LOAD_OUT_SOURCE VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xres_load_diode LOAD_DIODE_SOURCE VSS VSS sky130_fd_pr__res_high_po w=0.5 l=29   $ about 20 kOhm, near 1/gm of a load
+xres_load_out LOAD_OUT_SOURCE VSS VSS sky130_fd_pr__res_high_po w=0.5 l=29   $ about 20 kOhm, near 1/gm of a load
 
 * invert the decision
 * Logic and switches use 0.25 um gates, because a 0.15 um pfet leaks about

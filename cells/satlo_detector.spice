@@ -44,7 +44,7 @@ xreplica_bleed REPLICA_HOLD IB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1
 * mirrors. The sink takes back the current of xsource_shift, so the replica
 * followers carry the same current as the main pair.
 xshift_diode SHIFT SHIFT REPLICA_HOLD VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16   $ 16 um2 for matching
-xres_upper1 SHIFT UPPER1 VSS sky130_fd_pr__res_high_po w=0.5 l=49.2   $ about 34 kOhm a unit, so the divider takes 2 to 3.2 of the 5 uA
+xres_upper1 SHIFT UPPER1 VSS sky130_fd_pr__res_high_po w=0.5 l=49.2   $ about 34 kOhm a unit, so the divider takes 2 to 3 of the 5 uA
 xres_upper2 UPPER1 UPPER2 VSS sky130_fd_pr__res_high_po w=0.5 l=49.2
 xres_upper3 UPPER2 UPPER3 VSS sky130_fd_pr__res_high_po w=0.5 l=49.2
 xres_upper4 UPPER3 UPPER4 VSS sky130_fd_pr__res_high_po w=0.5 l=49.2
