@@ -74,13 +74,19 @@ def window(time, diff, settle):
 
 
 def output_edges(name, time, out, supply, start, end):
-    """Rising and falling edges of one output at half the supply, and its rises in the window."""
+    """Rising and falling edges of one output at half the supply, and its first CYCLES rises from start.
+
+    The rises are counted from the window's start rather than inside it, because
+    an output whose edge lies near the window's ends would show 19 or 21.
+    """
     offset = [value - level / 2 for value, level in zip(out, supply)]
     rises = crossings(time, offset, rising=True)
     falls = crossings(time, offset, rising=False)
-    inside = [t for t in rises if start <= t < end]
-    if len(inside) < CYCLES:
-        raise MeasureError(f"{name} rises {len(inside)} times over {CYCLES} tank cycles")
+    inside = [t for t in rises if t >= start][:CYCLES]
+    period = (end - start) / CYCLES
+    if len(inside) < CYCLES or inside[-1] >= end + period:
+        raise MeasureError(f"{name} rises {len([t for t in rises if start <= t < end])} times "
+                           f"over {CYCLES} tank cycles")
     return rises, falls, inside
 
 

@@ -11,9 +11,12 @@ IKICK xdut.tankp xdut.tankn pulse(0 200u 0.1n 50p 50p 100p)
 
 * VTUNE staircase at the pin
 * The staircase drives the pin itself, because the harness's 10 kOhm into 10 pF
-* would take about 100 ns to settle each step. The first level is read from
-* 30 ns after start-up and each later one 12 ns after its step, once the
-* varactor gates have followed it through their resistors.
+* would take about 100 ns to settle each step. A single level is read from
+* 30 ns after start-up. A staircase holds its first level 100 ns and reads it
+* from 88 ns, because at slow the frequency still rises by about 40 ppm per ns
+* at 35 ns while the bias settles, which later levels would read as a rise.
+* Each later level is read 12 ns after its step, once the varactor gates have
+* followed it through their resistors.
 .param t_first=40n t_hold=24n t_settle=12n t_edge=0.5n
 .param l0=0.1 l1=0.1 l2=0.1 l3=0.1 l4=0.1 l5=0.1 l6=0.1 l7=0.1
 .csparam t_first={t_first}
@@ -37,7 +40,9 @@ let lk = 0.1
 let t = 0.1
 let t_window = 30e-9
 let t_end = 0
-let t_stop = t_first
+let t_stop = 42e-9
+let lead = 42e-9
+let t_read = 30e-9
 
 * sweep codes 0 and 7 in 0.2 V steps in one run each, the others at both ends
 * A single level is a staircase whose steps all stand at that level.
@@ -60,10 +65,17 @@ while c < 8
       alterparam l{$&k} = $&lk
       let k = k + 1
     end
+    let lead = 42e-9
+    let t_read = 30e-9
+    if levels eq 8
+      let lead = 100e-9
+      let t_read = 88e-9
+    end
+    alterparam t_first = $&lead
     alterparam code = $&c
     reset
     save xdut.tankp xdut.tankn
-    let t_stop = t_first + (levels - 1) * t_hold
+    let t_stop = lead + (levels - 1) * t_hold
     tran 2p $&t_stop 0 5p
 
     * two windows of 10 cycles at each level
@@ -72,13 +84,13 @@ while c < 8
     let k = 0
     while k < levels
       let t = 0.1 + 1.4 * r
-      let t_window = 30e-9
-      let t_end = t_first
+      let t_window = t_read
+      let t_end = lead
       if levels eq 8
         let t = 0.1 + 0.2 * k
         if k gt 0
-          let t_window = t_first + (k - 1) * t_hold + t_settle
-          let t_end = t_first + k * t_hold
+          let t_window = lead + (k - 1) * t_hold + t_settle
+          let t_end = lead + k * t_hold
         end
       end
       let ta = 0

@@ -169,3 +169,11 @@ def test_missing_column_fails(tmp_path):
     path.write_text("time vd v(outp) v(vddm)\n0 0 0 1.8\n1e-12 0 0 1.8\n")
     with pytest.raises(cm.MeasureError, match=r"header lacks v\(outn\)"):
         cm.read_table(str(path))
+
+
+def test_edge_at_window_start_passes():
+    print("OUTN rising a hair before the tank's first crossing of the window")
+    wave = pair(p_shift=PERIOD / 2 + 1e-15, n_shift=-1e-15)
+    result = run(wave)
+    assert result["out_delay_err_pct"] < 0.05
+    assert result["duty_err_pts"] < 0.05
