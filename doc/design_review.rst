@@ -316,19 +316,34 @@ macros.
      - The READY threshold has too little margin under mismatch at the
        crossing of slow devices with low passives.
      - major
-     - Not built yet.
-     - Open. The 3-sigma rows and their configuration are not built.
+     - The threshold drop is one eighth of a diode's V_GS, set by eight equal
+       poly units, so it follows neither the poly corner nor the reference
+       mirrors. The followers have twice their gate area, the comparator pair
+       four times, and the comparator loads carry source resistors.
+     - Project row ready_threshold_3sigma at tt, slow and fast, and
+       ready_threshold_3sigma_low at ss_passives_low in
+       ``signoff/satlo_crossing.toml`` (CI run of commit 96e1451 for the three corners): mean less
+       three sigma 0.847 Vpp at slow, the least of the three corners, against 0.6, with the samples at 0.867 to 0.972 Vpp. At ss_passives_low, a scratch run of the cells of commit 72a5fd8 gives mean less three sigma 0.871 Vpp. A scratch run of 30 samples at ss_passives_low gives a
+       sigma of 16.4 mVpp, against 33.4 before (design notes, "Threshold under
+       its guard at a crossing").
    * - 18
      - Rows pass a miswired macro (outputs in phase, band bits swapped).
      - major
      - None to the circuit.
-     - Open. The output delay, duty-cycle and band-order rows are not built.
+     - Project rows out_delay, out_duty and band_order (CI run of commit
+       96e1451): the delay error at most 0.33% of half a period against 5%, the duty cycle within 2.29 points of 50% against 5, and no band-order fault, at every corner. A copy of the macro with both buffer inputs on TANKP
+       gives a delay error of 100.03% at tt, and the tt tuning log with B0 and
+       B2 swapped gives 3 band-order faults. ``tests/test_clock_measure.py``
+       and ``tests/test_tuning_measure.py`` fail outputs in phase, a swapped
+       edge, a 25% duty cycle and exchanged codes.
    * - 19
      - K_VCO varies more than 500:1 across the tuning range.
      - minor
      - None under the specification's varactor.
-     - Open. The phase_noise bench prints K_VCO at each of its points; the
-       datasheet's curves are not written.
+     - ``make tuning-sweep`` (every code, VTUNE 0 to 1.6 V in 0.1 V steps,
+       every corner) and the datasheet's K_VCO curves and 3:1 windows
+       (``doc/datasheet.rst``, "Tuning"), on the working tree of commit 4a62240: the largest K_VCO is -212 MHz/V (code 0) at tt, -257 at slow and -198 at fast, and K_VCO stays within 3:1 of it from 0.7 to 1.3 V at tt, from 0.8 or 0.9 to 1.3 V at slow and from 0.6 to 1.3 V at fast, in every code. The phase_noise bench runs
+       each code at its steepest VTUNE and 0.2 V either side.
 
 Review of the changed plan
 --------------------------
@@ -381,8 +396,10 @@ Review of the changed plan
      - A 12% higher READY threshold breaks the 1.23 Vpp row at the crossing
        of fast devices with high passives.
      - major
-     - Not built yet.
-     - Open, with finding 17.
+     - The drop follows the resistor corner no more, as for finding 17, so no
+       raise of the threshold was needed at either crossing.
+     - Project row ready_threshold_max_high at ff_passives_high in
+       ``signoff/satlo_crossing.toml``: a scratch run of the cells of commit 72a5fd8 gives 0.894 to 0.939 Vpp at ff_passives_high, against 1.23 (1.057 to 1.122 before).
    * - 24
      - A VGN filter cap the size of the tail's can't reach its awake level at
        fast within the wake.

@@ -1,7 +1,8 @@
 """Datasheet tables from the tuning and phase-noise sweeps.
 
 Reads build/sweeps/tuning_CORNER.csv (make tuning-sweep) and
-build/sweeps/pn_CORNER.csv (make pn-sweep), and writes doc/sweep_tables.rst.
+build/sweeps/pn_CORNER.csv (make pn-sweep), and writes
+doc/sweep_tables_tuning.rst and doc/sweep_tables_pn.rst.
 """
 
 import argparse
@@ -64,19 +65,24 @@ def pn_table(rows):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweeps", default="build/sweeps")
-    parser.add_argument("--commit", required=True, help="the commit that the sweeps ran on")
-    parser.add_argument("--out", default="doc/sweep_tables.rst")
+    parser.add_argument("--tuning-run", required=True, help="the run that made build/sweeps/tuning_*.csv")
+    parser.add_argument("--pn-run", help="the run that made build/sweeps/pn_*.csv; without it no phase-noise table is written")
+    parser.add_argument("--out", default="doc")
     options = parser.parse_args()
-    lines = [f".. Written by doc/sweep_tables.py from make tuning-sweep and make pn-sweep on commit {options.commit}.", ""]
+    tuning = [f".. Written by doc/sweep_tables.py from make tuning-sweep on {options.tuning_run}.", ""]
+    pn = [f".. Written by doc/sweep_tables.py from make pn-sweep on {options.pn_run}.", ""]
     for corner in CORNERS:
-        lines += [f"Frequency and K_VCO at {corner}:", ""]
-        lines += tuning_table(read(os.path.join(options.sweeps, f"tuning_{corner}.csv")))
-    for corner in CORNERS:
-        lines += [f"Phase noise at {corner} (dBc/Hz, LTV model estimate):", ""]
-        lines += pn_table(read(os.path.join(options.sweeps, f"pn_{corner}.csv")))
-    with open(options.out, "w") as handle:
-        handle.write("\n".join(lines))
-    print(f"sweep_tables: wrote {options.out}")
+        tuning += [f"Frequency and K_VCO at {corner}:", ""]
+        tuning += tuning_table(read(os.path.join(options.sweeps, f"tuning_{corner}.csv")))
+        if options.pn_run:
+            pn += [f"Phase noise at {corner} (dBc/Hz, LTV model estimate):", ""]
+            pn += pn_table(read(os.path.join(options.sweeps, f"pn_{corner}.csv")))
+    outputs = [("sweep_tables_tuning.rst", tuning)] + ([("sweep_tables_pn.rst", pn)] if options.pn_run else [])
+    for name, lines in outputs:
+        path = os.path.join(options.out, name)
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines))
+        print(f"sweep_tables: wrote {path}")
     return 0
 
 

@@ -1,0 +1,416 @@
+satlo datasheet
+===============
+
+satlo is a 2.4 GHz LC VCO hard macro on SKY130 for the local oscillator of a
+duty-cycled radio. It covers 2.38 to 2.52 GHz at every corner with a 3-bit band
+code and a tuning voltage, drives a rail-to-rail differential clock into a
+divider, sleeps on under 2 uA, and raises READY once its swing is established,
+within 200 ns of waking. A complementary cross-coupled core drives a 2 nH tank
+that is tuned by a binary MIM bank and two AC-coupled inversion-mode varactors.
+A bias block with a wake branch settles the tail current, self-biased inverters
+buffer the tank onto OUTP and OUTN, and a peak detector with a comparator
+raises READY.
+
+Every figure in this datasheet names the run that made it. The tables by corner
+come from ``.ci/run`` on a clean clone of commit 96e1451. Every bench of the
+whole macro runs on the C-only extraction of the drawn core, with the bias,
+buffers, detector and comparator as schematics and estimated wire loads between
+them. Every phase-noise figure is an estimate of the LTV model in ``model/``,
+because ngspice has no periodic noise analysis.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+     - one supply, one substrate net
+   * - IREF
+     - input
+     - 100 uA into the pin
+     - reference current, cut in sleep
+   * - PD
+     - input
+     - CMOS
+     - high puts the macro to sleep
+   * - B0, B1, B2
+     - input
+     - CMOS
+     - band code, B2 the MSB, code 7 the lowest band
+   * - VTUNE
+     - input
+     - 0.1 to 1.5 V
+     - fine tuning, the frequency falls as VTUNE rises
+   * - OUTP, OUTN
+     - output
+     - rail to rail
+     - differential clock into 20 fF each, low in sleep
+   * - READY
+     - output
+     - CMOS
+     - high once the swing is established, low whenever PD is high
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply VDD
+     - 1.62 to 1.98 V
+   * - Junction temperature
+     - -40 to 85 C
+   * - Reference current into IREF
+     - 100 uA, from a PMOS mirror on VDD
+   * - VTUNE
+     - 0.1 to 1.5 V
+   * - Load on OUTP and OUTN
+     - 20 fF each
+   * - Load on READY
+     - 50 fF
+   * - Supply ramp with PD low
+     - 0 V to VDD within 1 us
+
+Absolute maximum ratings
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Limit
+     - Reason
+   * - VDD
+     - 1.98 V
+     - the highest supply at which every row was run; the core's devices are
+       held to 1.95 V or the supply, whichever is higher
+   * - VTUNE
+     - 0 to 1.65 V
+     - the varactor gates swing about 0.28 V below VSS, so VTUNE at 1.98 V
+       puts 2.22 V on a varactor at fast (listed in ``signoff/pending``)
+   * - PD, B0, B1, B2
+     - VSS to VDD
+     - CMOS inputs
+
+Using satlo
+-----------
+
+Hold PD high until the supply is up, or tie PD low and ramp the supply from 0 V
+within 1 us. In sleep the outputs and READY are low, the tank rests near VDD,
+and the macro draws under 2 uA from VDD and IREF together.
+
+When PD falls, the bias opens IREF, a wake branch drives the tail bias
+directly, and BIAS_OK rises 42 to 55 ns later (the bias_wake block bench at
+the crossings). READY rises when the swing at the
+detector crosses its threshold with BIAS_OK high, and it never rises below
+0.6 Vpp. The frequency at READY lies within 0.13% of its settled value at
+code 0. At code 7 with VTUNE 1.5 V the CI run of commit 9fe1701 found it up
+to 4.8% off at fast, which stays listed in ``signoff/pending`` as
+``ready_frequency_at_code_7``, so a band search should not count frequency at
+the lower bands until the band change's settling time has passed after READY.
+
+Set the band code before PD falls or while awake. A live band change settles
+within 0.1% of the new static frequency in at most 35.6 ns. Choose the
+code whose band holds the wanted frequency with VTUNE inside the window where
+K_VCO is within 3:1 of its largest (below), and close the loop there. When PD
+rises, READY falls at once through its gate, the bias collapses and the outputs
+are held low.
+
+Performance by corner
+---------------------
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high res and cap)
+and fast (ff, 1.98 V, 85 C, low res and cap). Rows that ran mismatch give the
+range of their 10 fixed-seed samples. The second table holds the READY
+threshold at the two crossings of passives against transistors, where it is
+lowest and highest, from ``signoff/satlo_crossing.toml``.
+
+.. include:: datasheet_tables.rst
+
+Tuning
+------
+
+The band code sets the coarse frequency and VTUNE the fine. A higher code adds
+bank capacitance, so every band lies below the one under it, and the
+frequency falls as VTUNE rises. The varactors' gates sit at VSS, so they
+invert only once VTUNE passes their threshold with body effect. K_VCO is
+therefore small below about 0.5 V and above about 1.4 V, and peaks near 1 V,
+more than 500:1 across the range at slow. Close the PLL inside the window
+where K_VCO stays within 3:1 of its largest, given for every code below, and
+set the loop for the K_VCO there.
+
+The tables and curves come from ``make tuning-sweep`` on the working tree of
+commit 4a62240 with the sweep benches, before the detector's followers were
+doubled, which lowers every frequency by about 0.1%. The sweep runs the
+extracted macro at every code over VTUNE from 0 to 1.6 V in 0.1 V
+steps, with VTUNE stepped at the pin in one transient per code. K_VCO is the
+centred difference of neighbouring points, one-sided at the ends, and reads 1
+to 3% low because each level is read while the varactor gates still trail
+its step by that much of it.
+
+.. include:: sweep_tables_tuning.rst
+
+.. image:: tuning_sweep.png
+
+Phase noise
+-----------
+
+Phase noise meets -108 dBc/Hz at 1 MHz at every corner in the CI run, with
+the worst point at code 0 a little below its steepest VTUNE. Below 1 MHz the
+flicker of the tail device and of the pair, upconverted through the
+varactors' amplitude dependence, sets a slope of about 30 dB per decade.
+The terms at the worst point, at 1 MHz:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (dBc/Hz unless named)
+     - tt
+     - slow
+     - fast
+   * - worst point, code and VTUNE (V)
+     - 0 at 0.88
+     - 0 at 0.96
+     - 0 at 0.80
+   * - carrier (GHz)
+     - 2.647
+     - 2.546
+     - 2.748
+   * - K_VCO there (MHz/V)
+     - -164
+     - -176
+     - -156
+   * - phase noise at 100 kHz
+     - -79.5
+     - -83.0
+     - -78.7
+   * - phase noise at 1 MHz
+     - -110.3
+     - -114.6
+     - -109.2
+   * - phase noise at 10 MHz
+     - -136.1
+     - -139.4
+     - -135.3
+   * - term: tank and every other source at the tank
+     - -130.7
+     - -132.1
+     - -129.7
+   * - term: pair channel noise
+     - -122.4
+     - -124.9
+     - -121.8
+   * - term: pair flicker
+     - -114.6
+     - -120.3
+     - -112.6
+   * - term: tail (VTAIL pin and tail device)
+     - -113.2
+     - -117.7
+     - -112.8
+   * - of which VTAIL pin
+     - -124.5
+     - -129.6
+     - -123.3
+   * - of which tail device
+     - -113.5
+     - -118.0
+     - -113.2
+   * - term: VGN and NMOS gates
+     - -129.0
+     - -126.5
+     - -131.4
+   * - term: varactor gates
+     - -125.7
+     - -126.3
+     - -125.7
+   * - term: bank unit nodes
+     - -138.7
+     - -137.6
+     - -137.3
+   * - figure of merit (dB)
+     - 170.8
+     - 175.6
+     - 169.5
+   * - core and bias power (mW)
+     - 6.23
+     - 5.12
+     - 7.11
+   * - rms ISF of TANKP
+     - 0.479
+     - 0.408
+     - 0.458
+   * - tank noise current (pA/rtHz)
+     - 7.54
+     - 6.87
+     - 7.96
+
+The figure of merit is -L(f_m) + 20 log(f_0/f_m) - 10 log(P/1 mW), with P the
+power of the core in the model's impulse run ("9.3-10.4-GHz-Band Cross-Coupled
+Complementary Oscillator With Low Phase-Noise Performance", Section IV).
+
+``make pn-sweep`` runs the same model at every code at VTUNE 0.1, 0.8 and
+1.5 V and at each code's steepest VTUNE. The modulation terms run at every
+point, and the impulse part once per code at the point whose modulation terms
+are worst, where alone the total is given. No full sweep has finished yet. Its
+first run, on commit bf57a28, stopped at signoff's 30-minute limit for a
+command bench with codes 5 to 7 of every corner still to do, and the limit is
+now 90 minutes. A second run, on commit 907719e, was stopped before its
+impulse runs so that it would not share the machine with a CI run. The one
+finished point set is code 0 at tt (scratch ``signoff sim`` of the sweep's
+command on the working tree of commit 4a62240, 5.7 CPU-minutes): -110.1 dBc/Hz
+at 1 MHz at VTUNE 0.8 V, where its modulation terms are worst, and modulation
+terms of -114.0, -112.7, -114.7 and -116.0 dBc/Hz at VTUNE 0.1, 0.8, 1.08
+(its steepest) and 1.5 V.
+
+.. image:: phase_noise.png
+
+Clock outputs
+-------------
+
+OUTP and OUTN swing rail to rail into 20 fF each and are held low in sleep.
+The clock bench reads them at their loads over 20 cycles at code 7 with VTUNE
+1.5 V and at code 0 with VTUNE 0.1 V. At every corner each output's duty cycle
+stays within 2.3 points of 50%, and the delay from an OUTP rise to the next
+OUTN rise within 0.33% of half a period, against the 5 points and 5% of the
+rows. The buffers are AC-coupled self-biased inverters, so the outputs follow
+the tank from the first cycles of the wake, before READY rises, and a divider
+should be gated by READY.
+
+Supply pushing
+--------------
+
+A step of the supply moves the frequency through the tank's common mode and
+the devices' capacitance. The clock bench at tt with VDD at 1.71, 1.8 and
+1.89 V (scratch ``signoff sim`` on the working tree of commit 4a62240, with the detector before its followers were doubled) gives 46.7 MHz/V at code 0 with VTUNE 0.1 V and
+29.4 MHz/V at code 7 with VTUNE 1.5 V, from the two ends.
+
+Power
+-----
+
+Awake power by block, at code 0 with VTUNE 0.1 V, over 20 cycles after the
+settle time, from ``benches/power_blocks.sp`` (scratch ``signoff sim`` on the working tree of commit 4a62240, with the detector before its followers were doubled). The bias's share
+counts the 100 uA reference, which it sinks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block (mW)
+     - tt
+     - slow
+     - fast
+   * - core
+     - 5.40
+     - 4.15
+     - 6.47
+   * - bias, with the reference
+     - 0.74
+     - 0.59
+     - 0.91
+   * - buffers
+     - 1.23
+     - 0.90
+     - 1.97
+   * - detector
+     - 0.09
+     - 0.07
+     - 0.11
+   * - comparator
+     - 0.04
+     - 0.02
+     - 0.05
+   * - total
+     - 7.50
+     - 5.73
+     - 9.50
+
+The total at tt equals the clock bench's awake power at code 0 in the same
+tree (7.498 mW). The detector's doubled followers change its current by a few
+percent (detector_ready, 90.5 to 100.2 uA against 92 to 102 uA before).
+
+In sleep the macro draws 0.897 uA from VDD and IREF together at fast
+(1.98 V, 85 C), against 2 uA (CI run).
+
+Wake-up and READY
+-----------------
+
+After PD falls, READY rises once the swing is established. The wake rows,
+with 10 mismatch samples at each corner, give the time from PD falling to
+READY high with the swing within 10% of settled, and the least swing whenever
+READY rises:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Samples
+   * - PD falling to READY high with the swing within 10% of settled
+     - at most 200 ns
+     - 47.7 to 82.2 ns
+   * - least swing whenever READY rises
+     - at least 0.6 Vpp
+     - 2.08 to 2.71 Vpp
+
+The READY threshold itself, the swing at which READY first rises on a slow
+ramp, lies between 0.867 and 0.972 Vpp over the 10 samples of each corner,
+well inside the 0.6 Vpp guard and the 1.23 Vpp that lies 10% under the least
+settled swing. The threshold is one
+eighth of a diode's V_GS, set by a ratio of matched poly units, so it follows
+neither the resistor corner nor the reference current.
+
+At code 0 the frequency at READY lies within 0.13% of its settled value over
+the 30 wake samples. At code 7 with VTUNE 1.5 V it lay up to 4.8% off at fast
+in the CI run of commit 9fe1701, most likely because the bank's switches were
+still settling when READY rose, and 0.006 to 0.021% at tt and slow with the
+later READY of commit 96e1451. That case stays listed in ``signoff/pending``.
+
+.. image:: wake.png
+
+Layout
+------
+
+The drawn core (pairs, tail, varactors, fixed and bank MIMs, bit drivers)
+measures 115.2 x 204.2 um (23,540 um2), from ``layout/satlo_core.py``. The
+2 nH coil, the bias, the buffers, the detector and the comparator are not drawn
+yet, so the macro's area is not known. The coil connects to the met5 trunks at
+the TANKP and TANKN labels, 98 um up from the bottom of the core.
+
+.. image:: satlo_core_layout.png
+
+Where the figures come from
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figures
+     - Run
+     - Written by
+   * - Tables by corner, phase-noise terms, wake, clock, sleep
+     - ``.ci/run`` on a clean clone of commit 96e1451
+     - ``doc/datasheet_tables.py``, ``doc/plot_curves.py``
+   * - Frequency and K_VCO of every code, tuning curves
+     - ``make tuning-sweep`` on the working tree of commit 4a62240 with the
+       sweep benches
+     - ``doc/sweep_tables.py``, ``doc/plot_curves.py``
+   * - Phase noise of code 0 at tt over VTUNE
+     - scratch ``signoff sim`` of the pn-sweep command on the working tree of
+       commit 4a62240
+     - typed in from the run's table
+   * - Power by block, supply pushing
+     - scratch ``signoff sim`` of ``benches/power_blocks.sp`` and of the clock
+       bench on the working tree of commit 4a62240
+     - typed in from the runs' logs
+   * - Drawn core
+     - ``make layout``
+     - ``doc/plot_layout.py``

@@ -46,8 +46,12 @@ slowly.
 
 ## Results
 
+The datasheet, [`doc/datasheet.rst`](doc/datasheet.rst), is the user guide: pins,
+operating conditions, tuning and K_VCO of every band, phase noise, power by
+block and the wake, by corner.
+
 Every figure below comes from `signoff run signoff/satlo.toml`, run by `.ci/run` on
-a clean clone of commit 9fe1701, at the corners tt (1.8 V, 27 C), slow (ss,
+a clean clone of commit 96e1451, at the corners tt (1.8 V, 27 C), slow (ss,
 1.62 V, -40 C, high res and cap) and fast (ff, 1.98 V, 85 C, low res and cap).
 Every bench of the whole macro runs on the C-only extraction of the drawn core,
 with the bias, buffer, detector and comparator as schematics with the estimated
@@ -59,15 +63,15 @@ phase-noise figure is an LTV model estimate, because ngspice has no periodic
 noise analysis. The wake and READY threshold rows ran 10 mismatch samples at
 each corner. The table is that run's `spec/table.md` with the Core column
 added. The last line of the run was `SIGNOFF OPEN`, and every row that fails is
-in `signoff/pending`. The same run gave `SIGNOFF PASS` for the drawn core
-(`signoff/satlo_core.toml`), with core_swing at least 1.566 Vpp (slow) on the
-extracted core. Phase noise at 1 MHz meets -108 dBc/Hz at every
+in `signoff/pending`. The drawn core's own configuration (`signoff/satlo_core.toml`) gave `SIGNOFF PASS` in the CI run of commit 9fe1701, and the core has not changed since. `signoff/satlo_crossing.toml` judges the READY threshold at the two passive crossings, where scratch runs of the cells of commit 72a5fd8 gave mean less three sigma 0.871 Vpp at ss_passives_low and at most 0.939 Vpp at ff_passives_high. Phase noise at 1 MHz meets -108 dBc/Hz at every
 corner, with 1.2 dB to spare at fast, where the tail device's own flicker
 (-113.2 dBc/Hz) and the pair's flicker (-112.6 dBc/Hz) lead. The -115 dBc/Hz
-stretch at tt is missed at -110.3 dBc/Hz. The device-voltage margins over the
-wake miss at fast by 8 to 30 mV, where the bit drivers' logic overshoots the
-1.98 V supply on its own edges, and by 236 mV with VTUNE above its absolute
-maximum. They are met at tt and slow.
+stretch at tt is missed at -110.3 dBc/Hz. The READY threshold lies between
+0.867 and 0.972 Vpp over every sample, with mean less three sigma at least
+0.847 Vpp. The device-voltage margins over the wake miss at fast by 10 to
+29 mV, where the bit drivers' logic overshoots the 1.98 V supply on its own
+edges, and by 235 mV with VTUNE above its absolute maximum. They are met at tt
+and slow.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
@@ -140,8 +144,9 @@ plot shows the first mismatch sample at each corner, at code 0 and VTUNE 0.1 V.
 
 ![Wake-up](doc/wake.png)
 
-`doc/plot_curves.py` draws both from the run folder (`python3 doc/plot_curves.py`
-after a signoff run; it needs matplotlib).
+`doc/plot_curves.py` draws both from the run folder, with the datasheet's
+phase-noise and tuning-sweep curves (`python3 doc/plot_curves.py` after a
+signoff run and `make tuning-sweep`; it needs matplotlib).
 
 ## Layout
 
@@ -206,8 +211,14 @@ bench with stand-ins for its neighbours (core_osc, core_startup, bias_wake,
 bias_ramp, buffer_drive, detector_ready), from `benches/blocks.toml`.
 `make crossings` runs each block's shortest bench, bias_ramp, ready_threshold
 and the clock bench once at the crossings of the supply and temperature ranges
-(`benches/crossings.toml`, outside CI, about 20 CPU-minutes); the design notes
-record the results. CI runs `.ci/run`, which installs what it needs, checks the
+(`benches/crossings.toml`, outside CI), on the extracted
+core; the design notes record the results. `make tuning-sweep` runs the
+extracted macro at every code over VTUNE from 0 to 1.6 V in 0.1 V steps at
+every corner, and `make pn-sweep` runs the phase-noise model at every code at
+VTUNE 0.1, 0.8 and 1.5 V and at the steepest VTUNE (`benches/sweeps.toml`,
+outside CI). Both leave their tables in
+`build/sweeps`, and the datasheet's are written from them by
+`doc/sweep_tables.py`. CI runs `.ci/run`, which installs what it needs, checks the
 tools, compares the locked files and calls `make test`.
 
 ## Repository
@@ -220,4 +231,4 @@ tools, compares the locked files and calls `make test`.
 | `model/` | the phase-noise and frequency model (Python with numpy and scipy), which writes and runs its own ngspice decks through signoff's command benches |
 | `signoff/` | the configurations of the macro and of the drawn core, the locked limits and the pending list |
 | `tests/` | tests of the measurement scripts, their cases, and the planted faults |
-| `doc/` | the design review table, the design notes, and the datasheet curves and the CI time table with their generators |
+| `doc/` | the datasheet, the design review table, the design notes, and the datasheet's curves and tables and the CI time table with their generators |
