@@ -130,9 +130,11 @@ Performance by corner
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high res and cap)
 and fast (ff, 1.98 V, 85 C, low res and cap). Rows that ran mismatch give the
-range of their 10 fixed-seed samples. The second table holds the READY
-threshold at the two crossings of passives against transistors, where it is
-lowest and highest, from ``signoff/satlo_crossing.toml``.
+range of their 10 fixed-seed samples. The READY threshold at the two
+crossings of passives against transistors, which ``signoff/satlo_crossing.toml``
+judges, is not in the table yet. Scratch runs of the cells of commit 72a5fd8
+gave 0.892 to 0.937 Vpp at ss_passives_low and 0.894 to 0.939 Vpp at
+ff_passives_high.
 
 .. include:: datasheet_tables.rst
 

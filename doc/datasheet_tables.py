@@ -79,9 +79,12 @@ def main():
     parser.add_argument("--runs", default="build/signoff", help="folder that holds each configuration's run")
     parser.add_argument("--commit", required=True, help="the commit that the run was made on")
     parser.add_argument("--out", default="doc/datasheet_tables.rst")
+    parser.add_argument("--only", help="one configuration's name, for a run that holds only it")
     options = parser.parse_args()
     lines = [f".. Written by doc/datasheet_tables.py from the signoff runs of commit {options.commit}.", ""]
     for path, name in CONFIGS:
+        if options.only and name != options.only:
+            continue
         rows, corners = rows_of(path)
         values = values_of(os.path.join(options.runs, name))
         lines += table(rows, corners, values) + [""]

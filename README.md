@@ -76,36 +76,40 @@ and slow.
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Core |
 |---|---|---|---|---|---|---|---|---|
 | Clock output swing over VDD, typical | at least 0.8 | 1.089 |  | tt | 1.089 | 1.089 | met on the schematic | extracted |
-| Clock output swing over VDD, every corner | at least 0.8 | 1.0715 |  | fast | 1.0715 | 1.1171 | met on the schematic | extracted |
-| Lowest frequency of all codes | at most 2.38 | 2.3363 | GHz | fast | 2.1173 | 2.3363 | met on the schematic | extracted |
-| Highest frequency of all codes | at least 2.52 | 2.5692 | GHz | slow | 2.5692 | 2.767 | met on the schematic | extracted |
-| Least overlap of adjacent bands | at least 10 | 55.58 | % | slow | 55.58 | 60.84 | met on the schematic | extracted |
+| Clock output swing over VDD, every corner | at least 0.8 | 1.0715 |  | fast | 1.0715 | 1.1172 | met on the schematic | extracted |
+| Lowest frequency of all codes | at most 2.38 | 2.334 | GHz | fast | 2.1156 | 2.334 | met on the schematic | extracted |
+| Highest frequency of all codes | at least 2.52 | 2.5665 | GHz | slow | 2.5665 | 2.7635 | met on the schematic | extracted |
+| Least overlap of adjacent bands | at least 10 | 54.62 | % | slow | 54.62 | 60.55 | met on the schematic | extracted |
 | Phase noise at 1 MHz offset (LTV model estimate) | at most -108 | -109.23 | dBc/Hz | fast | -114.59 | -109.23 | met on the schematic | extracted (model) |
 | Phase noise at 1 MHz offset, typical (LTV model estimate) | at most -115 | -110.3 | dBc/Hz | tt | -110.3 | -110.3 | missed on the schematic (stretch) | extracted (model) |
-| Awake power | at most 11 | 7.4976 | mW | tt | 7.3412 | 7.4976 | met on the schematic | extracted |
-| Differential tank swing at 1.62 V | at least 0.8 | 1.3598 | Vpp | slow temp=-40 | 1.3598 | 2.1751 | met on the schematic | extracted |
-| PD falling to READY high with swing within 10% of settled | at most 200 | 72.21 | ns | slow sample 3 | 42.43 | 72.21 | met on the schematic | extracted |
-| Least differential swing whenever READY rises | at least 0.6 | 2.1068 | Vpp | slow sample 7 | 2.1068 | 2.6793 | met on the schematic | extracted |
-| Wake-up, stretch goal | at most 100 | 72.21 | ns | slow sample 3 | 42.43 | 72.21 | met on the schematic (stretch) | extracted |
-| Power-down current from VDD and IREF | at most 2 | 0.8966 | uA | fast | 0.8966 | 0.8966 | met on the schematic | extracted |
-| Model against extracted core, frequency error at 8 codes and both VTUNE ends | at most 2 | 0.1288 | % | fast | 0.079 | 0.1288 | met on the schematic | extracted (model) |
-| Small-signal negative conductance over tank loss, lowest band | at least 2 | 2.3434 |  | slow | 2.3434 | 2.4443 | met on the schematic | extracted |
+| Awake power | at most 11 | 7.4922 | mW | tt | 7.3356 | 7.4922 | met on the schematic | extracted |
+| Differential tank swing at 1.62 V | at least 0.8 | 1.3592 | Vpp | slow temp=-40 | 1.3592 | 2.1726 | met on the schematic | extracted |
+| PD falling to READY high with swing within 10% of settled | at most 200 | 82.23 | ns | slow sample 3 | 47.66 | 82.23 | met on the schematic | extracted |
+| Least differential swing whenever READY rises | at least 0.6 | 2.0845 | Vpp | slow sample 7 | 2.0845 | 2.7097 | met on the schematic | extracted |
+| Wake-up, stretch goal | at most 100 | 82.23 | ns | slow sample 3 | 47.66 | 82.23 | met on the schematic (stretch) | extracted |
+| Power-down current from VDD and IREF | at most 2 | 0.89673 | uA | fast | 0.89673 | 0.89673 | met on the schematic | extracted |
+| Model against extracted core, frequency error at 8 codes and both VTUNE ends | at most 2 | 0.1276 | % | fast | 0.0818 | 0.1276 | met on the schematic | extracted (model) |
+| Small-signal negative conductance over tank loss, lowest band | at least 2 | 2.3382 |  | slow | 2.3382 | 2.4389 | met on the schematic | extracted |
 | Phase margin of the self-biased inverter loop | at least 45 | 85.407 | deg | slow | 85.407 | 95.683 | met on the schematic | none (buffer input alone) |
 | VGN's share of the NMOS gates' frequency-modulation term at 1 MHz, code 0 at VTUNE 0.1 V, 15 dB under the phase-noise limit (LTV model estimate, extracted core) | at most -123 | -134.14 | dBc/Hz | slow | -135.21 | -134.14 | met on the schematic | extracted (model) |
-| Least differential swing whenever READY rises, with PD pulsed high mid-wake and after READY, on the extracted core | at least 0.6 | 0.6317 | Vpp | slow | 0.6317 | 2.3626 | met on the schematic | extracted |
-| Least margin of any core device's \|V_GS\|, \|V_GD\| or \|V_DS\| to 1.95 V or the supply, whichever is higher, from sleep through the wake, on the extracted core | at least 0 | -11.745 | mV | fast sample 4 | -11.745 | 317.27 | missed on the schematic | extracted |
-| PD falling to READY high with swing within 10% of settled, code 7 at VTUNE 1.5 V, on the extracted core | at most 200 | 84.58 | ns | slow | 53.36 | 84.58 | met on the schematic | extracted |
-| Least differential swing whenever READY rises, code 7 at VTUNE 1.5 V, on the extracted core | at least 0.6 | 1.2992 | Vpp | slow | 1.2992 | 2.3626 | met on the schematic | extracted |
-| Least core device voltage margin from sleep through the wake, code 7 at VTUNE 1.5 V, on the extracted core | at least 0 | -29.55 | mV | fast | -29.55 | 242.6 | missed on the schematic | extracted |
-| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at 0 V and at VDD, on the extracted core | at least 0 | -235.5 | mV | fast vtune=1.98 | -235.5 | -11.392 | missed on the schematic | extracted |
-| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at its absolute maximum of 1.65 V, on the extracted core | at least 0 | -7.651 | mV | fast vtune=1.65 | -7.651 | 102.08 | missed on the schematic | extracted |
+| Least differential swing whenever READY rises, with PD pulsed high mid-wake and after READY, on the extracted core | at least 0.6 | 0.9478 | Vpp | slow | 0.9478 | 1.3653 | met on the schematic | extracted |
+| Least margin of any core device's \|V_GS\|, \|V_GD\| or \|V_DS\| to 1.95 V or the supply, whichever is higher, from sleep through the wake, on the extracted core | at least 0 | -12.361 | mV | fast sample 9 | -12.361 | 317.42 | missed on the schematic | extracted |
+| PD falling to READY high with swing within 10% of settled, code 7 at VTUNE 1.5 V, on the extracted core | at most 200 | 99.44 | ns | slow | 53.5 | 99.44 | met on the schematic | extracted |
+| Least differential swing whenever READY rises, code 7 at VTUNE 1.5 V, on the extracted core | at least 0.6 | 1.3306 | Vpp | slow | 1.3306 | 1.7565 | met on the schematic | extracted |
+| Least core device voltage margin from sleep through the wake, code 7 at VTUNE 1.5 V, on the extracted core | at least 0 | -29.27 | mV | fast | -29.27 | 242.56 | missed on the schematic | extracted |
+| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at 0 V and at VDD, on the extracted core | at least 0 | -234.62 | mV | fast vtune=1.98 | -234.62 | -9.696 | missed on the schematic | extracted |
+| Least core device voltage margin from sleep through the wake, code 0, VTUNE held at its absolute maximum of 1.65 V, on the extracted core | at least 0 | -9.5627 | mV | fast vtune=1.65 | -9.5627 | 103.56 | missed on the schematic | extracted |
 | Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of a core device, on the extracted core | at most 1.95 | 1.8767 | V | fast | 1.8767 | 1.8767 | met on the schematic | extracted |
+| Largest error of the delay from an OUTP rise to the next OUTN rise against half a period, over 20 cycles at code 7, VTUNE 1.5 V and code 0, VTUNE 0.1 V, at the 20 fF loads, on the extracted core | at most 5 | 0.328 | % | slow | 0.141 | 0.328 | met on the schematic | extracted |
+| Largest departure of the OUTP or OUTN duty cycle from 50%, over the same cycles, on the extracted core | at most 5 | 2.294 | points | slow | 1.121 | 2.294 | met on the schematic | extracted |
 | 0.2 V steps of codes 0 and 7 over which the frequency rises by more than 0.01%, on the extracted core | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
-| Time for the frequency to come within 0.1% of its static value after a live band change, code 7 to 0 and 0 to 7, the worse direction, on the extracted core | at most 200 | 35.21 | ns | slow | 13.11 | 35.21 | met on the schematic | extracted |
-| End of a 1 us supply ramp from 0 V with PD low to READY high with the swing within 10% of that of a wake with the supply up, code 0 at VTUNE 0.1 V, on the extracted core | at most 200 | 131.32 | ns | slow | 68.95 | 131.32 | met on the schematic | extracted |
-| Least differential swing whenever READY rises during and after a 1 us supply ramp from 0 V with PD low, on the extracted core | at least 0.6 | 2.1163 | Vpp | slow | 2.1163 | 2.6273 | met on the schematic | extracted |
-| Differential swing at the detector's input when READY first rises, the swing ramped at 0.4 mVpp/ns after BIAS_OK | at least 0.6 | 0.7307 | Vpp | slow sample 2 | 0.7307 | 0.9664 | met on the schematic | none (schematic bit drivers as loads) |
-| The same threshold against 90% of 1.375 Vpp, the least settled swing at slow (tank_swing), so that READY rises before the swing is within 10% of settled | at most 1.23 | 0.9664 | Vpp | fast sample 9 | 0.7307 | 0.9664 | met on the schematic | none (schematic bit drivers as loads) |
+| Codes whose band centre, the mean of the frequencies at VTUNE 0.1 and 1.5 V, does not fall below that of the code under it, on the extracted core | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | extracted |
+| Time for the frequency to come within 0.1% of its static value after a live band change, code 7 to 0 and 0 to 7, the worse direction, on the extracted core | at most 200 | 35.57 | ns | slow | 12.81 | 35.57 | met on the schematic | extracted |
+| End of a 1 us supply ramp from 0 V with PD low to READY high with the swing within 10% of that of a wake with the supply up, code 0 at VTUNE 0.1 V, on the extracted core | at most 200 | 140.1 | ns | slow | 74.73 | 140.1 | met on the schematic | extracted |
+| Least differential swing whenever READY rises during and after a 1 us supply ramp from 0 V with PD low, on the extracted core | at least 0.6 | 2.1152 | Vpp | slow | 2.1152 | 2.6264 | met on the schematic | extracted |
+| Differential swing at the detector's input when READY first rises, the swing ramped at 0.4 mVpp/ns after BIAS_OK | at least 0.6 | 0.8671 | Vpp | slow sample 2 | 0.8671 | 0.9716 | met on the schematic | none (schematic bit drivers as loads) |
+| The same threshold against 90% of 1.375 Vpp, the least settled swing at slow (tank_swing), so that READY rises before the swing is within 10% of settled | at most 1.23 | 0.9716 | Vpp | fast sample 7 | 0.8671 | 0.9716 | met on the schematic | none (schematic bit drivers as loads) |
+| Mean less three sigma of the same threshold over the 10 samples, so that mismatch beyond the samples drawn keeps READY above the guard | at least 0.6 | 0.84725 | Vpp | slow, 3sigma of 10 samples | 0.84725 | 0.99073 | met on the schematic | none (schematic bit drivers as loads) |
 
 The tuning bench also prints the least and largest K_VCO of the two swept codes,
 from adjacent points 0.2 V apart.
