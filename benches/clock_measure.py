@@ -1,48 +1,19 @@
 """Output delay and duty cycle from the clock bench."""
 
 import argparse
-import math
 import os
 import sys
+
+import wake_measure
+from wake_measure import MeasureError
 
 CYCLES = 20
 FILES = ("clock_code7.dat", "clock_code0.dat")
 COLUMNS = ("time", "vd", "v(outp)", "v(outn)", "v(vddm)")
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_table(path, required=COLUMNS):
-    """Read wrdata columns under their header line, one shared time scale."""
-    with open(path) as handle:
-        lines = [line.split() for line in handle]
-    lines = [fields for fields in lines if fields]
-    if not lines:
-        raise MeasureError(f"{path}: empty file")
-    names = [name.lower() for name in lines[0]]
-    missing = [name for name in required if name not in names]
-    if missing:
-        raise MeasureError(f"{path}: header lacks {', '.join(missing)}")
-    columns = {name: [] for name in names}
-    for number, fields in enumerate(lines[1:], 2):
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: expected {len(names)} fields, got {len(fields)}")
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: {error}") from error
-        if not all(map(math.isfinite, values)):
-            raise MeasureError(f"{path}:{number}: a value is not finite")
-        for name, value in zip(names, values):
-            columns[name].append(value)
-    time = columns["time"]
-    if len(time) < 2:
-        raise MeasureError(f"{path}: no waveform")
-    if any(b <= a for a, b in zip(time, time[1:])):
-        raise MeasureError(f"{path}: time does not increase")
-    return columns
+    return wake_measure.read_table(path, required)
 
 
 def crossings(time, signal, rising=True):
