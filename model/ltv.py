@@ -29,10 +29,16 @@ THERMAL_FREQUENCY = 1e9
 
 
 def impulse_times(count, runs, period):
-    """Impulse times of each run: slot j of run r carries impulse k = r + j runs at k/count of a cycle."""
+    """Impulse times of each run: slot j of run r carries impulse k = r + j runs at k/count of a cycle.
+
+    The slots lie a whole number of cycles apart. A slot of SLOT that is not
+    one puts every slot of a run at a phase of its own, and where SLOT is close
+    to k - runs/count cycles all the impulses of a run fall at one phase.
+    """
+    slot_time = round(SLOT / period) * period
     plan = []
     for run in range(runs):
-        plan.append([SETTLE + slot * SLOT + (run + slot * runs) / count * period
+        plan.append([SETTLE + slot * slot_time + (run + slot * runs) / count * period
                      for slot in range((count - run + runs - 1) // runs)])
     return plan
 

@@ -31,13 +31,15 @@ def test_a_core_without_its_pair_fails():
         fm.tail_device(NETLIST.replace("XM5 VSS VTAIL", "XM5 VSS VGN"))
 
 
-def test_impulses_cover_one_cycle_once():
-    period = 400e-12
+@pytest.mark.parametrize("period", [400e-12, 1 / 2.56921e9, 1 / 2.2e9])
+def test_impulses_cover_one_cycle_once(period):
+    # 1 / 2.56921 GHz puts SLOT at 20.887 cycles, where slots SLOT apart put
+    # every impulse of a run within 0.1 of a cycle
     plan = ltv.impulse_times(16, 4, period)
     assert [len(times) for times in plan] == [4, 4, 4, 4]
-    offsets = sorted(((time - ltv.SETTLE) % ltv.SLOT) / period for times in plan for time in times)
-    print("offsets in cycles", offsets)
-    assert offsets == pytest.approx([k / 16 for k in range(16)])
+    phases = sorted(round((time - ltv.SETTLE) / period, 9) % 1 for times in plan for time in times)
+    print("phases in cycles", phases)
+    assert phases == pytest.approx([k / 16 for k in range(16)], abs=1e-6)
     assert [len(times) for times in ltv.impulse_times(10, 4, period)] == [3, 3, 2, 2]
 
 
