@@ -113,10 +113,7 @@ directly, and BIAS_OK rises 42 to 55 ns later (the bias_wake block bench at
 the crossings). READY rises when the swing at the
 detector crosses its threshold with BIAS_OK high, and it never rises below
 0.6 Vpp. The frequency at READY lies within 0.13% of its settled value at
-code 0. At code 7 with VTUNE 1.5 V the CI run of commit 9fe1701 found it up
-to 4.8% off at fast, which stays listed in ``signoff/pending`` as
-``ready_frequency_at_code_7``, so a band search should not count frequency at
-the lower bands until the band change's settling time has passed after READY.
+code 0 and within 0.12% at code 7 with VTUNE 1.5 V (below).
 
 Set the band code before PD falls or while awake. A live band change settles
 within 0.1% of the new static frequency in at most 35.6 ns. Choose the
@@ -130,11 +127,9 @@ Performance by corner
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, high res and cap)
 and fast (ff, 1.98 V, 85 C, low res and cap). Rows that ran mismatch give the
-range of their 10 fixed-seed samples. The READY threshold at the two
-crossings of passives against transistors, which ``signoff/satlo_crossing.toml``
-judges, is not in the table yet. Scratch runs of the cells of commit 72a5fd8
-gave 0.892 to 0.937 Vpp at ss_passives_low and 0.894 to 0.939 Vpp at
-ff_passives_high.
+range of their 10 fixed-seed samples, and a three-sigma row the mean less
+three sigma. The second table is the READY threshold at the two crossings of
+passives against transistors, which ``signoff/satlo_crossing.toml`` judges.
 
 .. include:: datasheet_tables.rst
 
@@ -150,9 +145,8 @@ more than 500:1 across the range at slow. Close the PLL inside the window
 where K_VCO stays within 3:1 of its largest, given for every code below, and
 set the loop for the K_VCO there.
 
-The tables and curves come from ``make tuning-sweep`` on the working tree of
-commit 4a62240 with the sweep benches, before the detector's followers were
-doubled, which lowers every frequency by about 0.1%. The sweep runs the
+The tables and curves come from ``make tuning-sweep`` on the cells and
+benches of commit 04e2303. The sweep runs the
 extracted macro at every code over VTUNE from 0 to 1.6 V in 0.1 V
 steps, with VTUNE stepped at the pin in one transient per code. K_VCO is the
 centred difference of neighbouring points, one-sided at the ends, and reads 1
@@ -263,16 +257,16 @@ Complementary Oscillator With Low Phase-Noise Performance", Section IV).
 ``make pn-sweep`` runs the same model at every code at VTUNE 0.1, 0.8 and
 1.5 V and at each code's steepest VTUNE. The modulation terms run at every
 point, and the impulse part once per code at the point whose modulation terms
-are worst, where alone the total is given. No full sweep has finished yet. Its
-first run, on commit bf57a28, stopped at signoff's 30-minute limit for a
-command bench with codes 5 to 7 of every corner still to do, and the limit is
-now 90 minutes. A second run, on commit 907719e, was stopped before its
-impulse runs so that it would not share the machine with a CI run. The one
-finished point set is code 0 at tt (scratch ``signoff sim`` of the sweep's
-command on the working tree of commit 4a62240, 5.7 CPU-minutes): -110.1 dBc/Hz
-at 1 MHz at VTUNE 0.8 V, where its modulation terms are worst, and modulation
-terms of -114.0, -112.7, -114.7 and -116.0 dBc/Hz at VTUNE 0.1, 0.8, 1.08
-(its steepest) and 1.5 V.
+are worst, where alone the total is given. The tables below come from
+``make pn-sweep`` on commit 8fa51d8 (139.9 CPU-minutes of user time, 26.2
+minutes on 6 of the machine's 8 cores). Every code meets -108 dBc/Hz at 1 MHz
+at every corner. The worst is code 0 at VTUNE 0.8 V at each corner: -110.1
+dBc/Hz at tt, -114.1 at slow and -109.0 at fast, and each higher code is
+quieter at its worst point, with a lower carrier and, at 0.8 V, a smaller
+K_VCO. The sweep's worst points agree with the phase_noise rows
+above within 0.5 dB.
+
+.. include:: sweep_tables_pn.rst
 
 .. image:: phase_noise.png
 
@@ -293,14 +287,17 @@ Supply pushing
 
 A step of the supply moves the frequency through the tank's common mode and
 the devices' capacitance. The clock bench at tt with VDD at 1.71, 1.8 and
-1.89 V (scratch ``signoff sim`` on the working tree of commit 4a62240, with the detector before its followers were doubled) gives 46.7 MHz/V at code 0 with VTUNE 0.1 V and
-29.4 MHz/V at code 7 with VTUNE 1.5 V, from the two ends.
+1.89 V (``signoff sim benches/sweeps.toml clock --corner tt --at
+vdd=1.71,1.8,1.89`` on the cells and benches of commit 04e2303) gives 47.1 MHz/V at code 0 with VTUNE
+0.1 V (2.6641 to 2.6726 GHz) and 29.7 MHz/V at code 7 with VTUNE 1.5 V
+(2.2259 to 2.2312 GHz), from the two ends.
 
 Power
 -----
 
 Awake power by block, at code 0 with VTUNE 0.1 V, over 20 cycles after the
-settle time, from ``benches/power_blocks.sp`` (scratch ``signoff sim`` on the working tree of commit 4a62240, with the detector before its followers were doubled). The bias's share
+settle time, from ``benches/power_blocks.sp`` (``signoff sim benches/sweeps.toml
+power_blocks --corner tt,slow,fast`` on the cells and benches of commit 04e2303). The bias's share
 counts the 100 uA reference, which it sinks.
 
 .. list-table::
@@ -313,7 +310,7 @@ counts the 100 uA reference, which it sinks.
    * - core
      - 5.40
      - 4.15
-     - 6.47
+     - 6.46
    * - bias, with the reference
      - 0.74
      - 0.59
@@ -321,7 +318,7 @@ counts the 100 uA reference, which it sinks.
    * - buffers
      - 1.23
      - 0.90
-     - 1.97
+     - 1.96
    * - detector
      - 0.09
      - 0.07
@@ -331,13 +328,12 @@ counts the 100 uA reference, which it sinks.
      - 0.02
      - 0.05
    * - total
-     - 7.50
-     - 5.73
-     - 9.50
+     - 7.49
+     - 5.72
+     - 9.49
 
-The total at tt equals the clock bench's awake power at code 0 in the same
-tree (7.498 mW). The detector's doubled followers change its current by a few
-percent (detector_ready, 90.5 to 100.2 uA against 92 to 102 uA before).
+The total at tt equals the clock bench's awake power at code 0 at 1.8 V in
+the pushing run on the same commit (7.492 mW).
 
 In sleep the macro draws 0.897 uA from VDD and IREF together at fast
 (1.98 V, 85 C), against 2 uA (CI run).
@@ -370,11 +366,12 @@ settled swing. The threshold is one
 eighth of a diode's V_GS, set by a ratio of matched poly units, so it follows
 neither the resistor corner nor the reference current.
 
-At code 0 the frequency at READY lies within 0.13% of its settled value over
-the 30 wake samples. At code 7 with VTUNE 1.5 V it lay up to 4.8% off at fast
-in the CI run of commit 9fe1701, most likely because the bank's switches were
-still settling when READY rose, and 0.006 to 0.021% at tt and slow with the
-later READY of commit 96e1451. That case stays listed in ``signoff/pending``.
+The frequency over the 20 cycles after READY lies within 0.13% of that of
+the run's last 20 cycles at code 0 over the 30 wake samples (0.020 to
+0.127%), and within 0.12% at code 7 with VTUNE 1.5 V (wake_alt 0.006 to
+0.061%, wake_pulse 0.014 to 0.118% over tt, slow and fast). An earlier
+detector, in the CI run of commit 9fe1701, left it up to 4.8% off at code 7;
+the cause of that was not run down (design notes).
 
 .. image:: wake.png
 
@@ -402,16 +399,14 @@ Where the figures come from
      - ``.ci/run`` on a clean clone of commit 96e1451
      - ``doc/datasheet_tables.py``, ``doc/plot_curves.py``
    * - Frequency and K_VCO of every code, tuning curves
-     - ``make tuning-sweep`` on the working tree of commit 4a62240 with the
-       sweep benches
+     - ``make tuning-sweep`` on the cells and benches of commit 04e2303
      - ``doc/sweep_tables.py``, ``doc/plot_curves.py``
-   * - Phase noise of code 0 at tt over VTUNE
-     - scratch ``signoff sim`` of the pn-sweep command on the working tree of
-       commit 4a62240
-     - typed in from the run's table
+   * - Phase noise of every code
+     - ``make pn-sweep`` on commit 8fa51d8
+     - ``doc/sweep_tables.py``
    * - Power by block, supply pushing
-     - scratch ``signoff sim`` of ``benches/power_blocks.sp`` and of the clock
-       bench on the working tree of commit 4a62240
+     - ``signoff sim benches/sweeps.toml`` of the power_blocks and clock
+       benches, on the cells and bench decks of commit 04e2303
      - typed in from the runs' logs
    * - Drawn core
      - ``make layout``

@@ -33,7 +33,8 @@ def values_of(folder):
     found = defaultdict(lambda: defaultdict(list))
     with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            # "tt sample 3", "tt, 3sigma of 10 samples" or "tt"
+            corner = record["where"].split(",")[0].split()[0]
             try:
                 found[record["row"]][corner].append(float(record["value"]))
             except ValueError:
@@ -59,16 +60,24 @@ def cell(row, values):
     if not values:
         return "not run"
     worst = min(values) if "min" in row else max(values)
+    if row.get("statistic"):
+        # a statistic prints mean less and mean plus its spread; the limit judges one side
+        return f"{worst:.4g}"
     if len(values) > 1 and row.get("samples"):
         return f"{min(values):.4g} to {max(values):.4g}"
     return f"{worst:.4g}"
+
+
+def text(value):
+    """A row's words as reStructuredText, where | opens a substitution."""
+    return value.replace("|", "\\|").replace("*", "\\*")
 
 
 def table(rows, corners, values):
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Figure", "     - Limit", "     - Unit"]
     lines += [f"     - {corner}" for corner in corners]
     for row in rows:
-        lines += [f"   * - {row['about']}", f"     - {limit_text(row)}", f"     - {row.get('unit', '')}"]
+        lines += [f"   * - {text(row['about'])}", f"     - {limit_text(row)}", f"     - {row.get('unit', '')}"]
         lines += [f"     - {cell(row, values[row['name']].get(corner, [])) if corner in row.get('corners', corners) else ''}"
                   for corner in corners]
     return lines

@@ -117,7 +117,7 @@
      - 1.17
      - 0.9478
      - 1.365
-   * - Least margin of any core device's |V_GS|, |V_GD| or |V_DS| to 1.95 V or the supply, whichever is higher, from sleep through the wake, on the extracted core
+   * - Least margin of any core device's \|V_GS\|, \|V_GD\| or \|V_DS\| to 1.95 V or the supply, whichever is higher, from sleep through the wake, on the extracted core
      - at least 0
      - mV
      - 137.3 to 140.6
@@ -153,7 +153,7 @@
      - 60.9
      - 103.6
      - -9.563
-   * - Largest |V_GS|, |V_GD| or |V_DS| of a core device, on the extracted core
+   * - Largest \|V_GS\|, \|V_GD\| or \|V_DS\| of a core device, on the extracted core
      - at most 1.95
      - V
      - 
@@ -216,6 +216,25 @@
    * - Mean less three sigma of the same threshold over the 10 samples, so that mismatch beyond the samples drawn keeps READY above the guard
      - at least 0.6 (3sigma)
      - Vpp
-     - not run
-     - not run
-     - not run
+     - 0.8722
+     - 0.8472
+     - 0.9042
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Unit
+     - ss_passives_low
+     - ff_passives_high
+   * - Mean less three sigma of the READY threshold over 10 mismatch samples at ss, 1.62 V, -40 C with low res and cap
+     - at least 0.6 (3sigma)
+     - Vpp
+     - 0.8706
+     - 
+   * - Largest READY threshold of 10 mismatch samples at ff, 1.98 V, 85 C with high res and cap, the ramp starting at 0.75 Vpp, against 90% of 1.375 Vpp, the least settled swing at slow
+     - at most 1.23
+     - Vpp
+     - 
+     - 0.8936 to 0.9389

@@ -314,24 +314,27 @@ Sweeps
 ``make tuning-sweep`` and ``make pn-sweep`` run outside CI from
 ``benches/sweeps.toml`` and feed the datasheet. The tuning sweep ran the
 extracted macro at every code over VTUNE from 0 to 1.6 V in 0.1 V steps at
-tt, slow and fast on the working tree of commit 4a62240 with the sweep
-benches, before the detector's followers were doubled (which lowers every
-frequency by about 0.1%, as the tuning bench at tt moved by 0.09 to 0.13%).
-It took 32.4, 29.5 and 32.9 CPU-minutes and gave 136 points a corner with no
-failed point and at most 520 ppm of drift between a point's two windows. Its
-tables are ``doc/sweep_tables_tuning.rst``. The largest K_VCO is -212 MHz/V
-at tt, -257 at slow and -198 at fast, all at code 0, and K_VCO stays within 3:1
-of each code's largest from 0.7 to 1.3 V at tt, from 0.8 or 0.9 to 1.3 V at
-slow and from 0.6 to 1.3 V at fast.
+tt, slow and fast on the cells and benches of commit 04e2303, one corner at a
+time. It took 30.4, 29.7 and 31.7 CPU-minutes of user time (12.1, 11.2 and
+11.9 minutes of wall time, beside the phase-noise sweep) and gave 136 points
+a corner with no failed point, each point's two windows agreeing within the
+sweep's 0.1% drift limit. Its tables are ``doc/sweep_tables_tuning.rst``. The
+largest K_VCO is -211 MHz/V at tt, -257 at slow and -198 at fast, all at code
+0, and K_VCO stays within 3:1 of each code's largest from 0.7 to 1.3 V at tt,
+from 0.8 or 0.9 to 1.3 V at slow and from 0.6 to 1.3 V at fast. An earlier
+run on the working tree of commit 4a62240, before the detector's followers
+were doubled, gave frequencies about 0.1% higher and the same windows.
 
-No full phase-noise sweep has finished. The first, on commit bf57a28, ran
-past signoff's default 30 minutes for a command bench at every corner, with
-codes 5 to 7 still to do, so its tables were never written, and the bench now
-has 90 minutes. A second, on commit 907719e, was stopped before its impulse
-runs so that it would not share the machine with a CI run. A scratch run of
-code 0 alone at tt (working tree of commit 4a62240) took 5.7 CPU-minutes and
-gave -110.1 dBc/Hz at 1 MHz at VTUNE 0.8 V, its worst point, so the whole
-sweep should take about 140 CPU-minutes.
+The phase-noise sweep's first run, on commit bf57a28, ran past signoff's
+default 30 minutes for a command bench, and the bench now has 90 minutes. The
+first whole run, on commit 04e2303, found the impulses of one point bunched at
+one phase (design failures, "Impulses bunched at one phase of the cycle").
+``make pn-sweep`` on commit 8fa51d8 took 139.9 CPU-minutes of user time and
+1.7 of system time in 26.2 minutes on 6 of the machine's 8 cores, with no
+failed code. Its worst point at every corner is code 0 at VTUNE 0.8 V:
+-110.1 dBc/Hz at 1 MHz at tt, -114.1 at slow and -109.0 at fast, within 0.5 dB
+of the phase_noise bench's worst points in the CI run of commit 96e1451
+(-110.3, -114.6 and -109.2). Its tables are ``doc/sweep_tables_pn.rst``.
 
 Drawn core
 ----------
@@ -1006,8 +1009,12 @@ Frequency far from settled when READY rises at code 7
    trusts READY there sees a frequency several percent off for a while. The
    cause was not run down; the race of BIAS_OK and SETTLE in the entry above,
    which switches the bank in on the edge that opens READY's gate, is the
-   likely one. No row judges the frequency at READY, and the case stays listed
-   in ``signoff/pending``.
+   likely one. No row judges the frequency at READY. In the CI run of commit
+   96e1451, after the threshold of V_GS/8, the doubled followers and the
+   degenerated comparator loads, the figures at code 7 are 0.006 to 0.061%
+   (wake_alt) and 0.014 to 0.118% (wake_pulse) over the three corners, within
+   the 0.020 to 0.127% of code 0, so the case left ``signoff/pending``. Which
+   of those changes removed it was not run down.
 
 Detector and comparator
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -1269,6 +1276,25 @@ Tuning bench too slow for the CI budget
    The same CI run stopped the clock bench's post step at slow, where OUTN's
    edge lay at the window's start and only 19 of its rises fell inside 20 tank
    cycles. Each output's rises are now counted from the window's start.
+
+Impulses bunched at one phase of the cycle
+   The first whole ``make pn-sweep`` (commit 04e2303) gave -110.8 dBc/Hz at
+   1 MHz at slow for code 0 at VTUNE 0.8 V, against -115.5 for code 1 at the
+   same VTUNE, and an rms phase step of 0.248 mrad per fC against 0.142. The
+   impulse plan placed the slots of a run 8.13 ns apart, which is no whole
+   number of cycles: at 2.569 GHz it is 20.887 cycles, so each slot fell
+   0.012 of a cycle after the one before instead of 1/8, and all 32 impulses
+   of that point landed within 0.2 of a cycle, near the sensitivity's peak.
+   The unit test had checked each impulse's offset within its slot, not its
+   phase in the cycle, so it passed. The slots now lie a whole number of
+   cycles apart (``model/ltv.py``), and the test checks the phase in the cycle
+   at three carriers, one of them 2.569 GHz; it fails on the old plan. The
+   phase_noise bench's own points were spread with gaps of up to 1.4 rad in the
+   CI run of commit 96e1451; at slow the fixed plan spreads the 32 impulses
+   evenly and gives -114.60 dBc/Hz at 1 MHz and an rms ISF of 0.407, against
+   -114.60 and 0.408 before (scratch ``signoff sim`` of phase_noise at slow
+   on the model of commit 8fa51d8). The impulse-count table above was made with the old
+   plan.
 
 Layout
 ~~~~~~

@@ -323,7 +323,7 @@ macros.
      - Project row ready_threshold_3sigma at tt, slow and fast, and
        ready_threshold_3sigma_low at ss_passives_low in
        ``signoff/satlo_crossing.toml`` (CI run of commit 96e1451 for the three corners): mean less
-       three sigma 0.847 Vpp at slow, the least of the three corners, against 0.6, with the samples at 0.867 to 0.972 Vpp. At ss_passives_low, a scratch run of the cells of commit 72a5fd8 gives mean less three sigma 0.871 Vpp. A scratch run of 30 samples at ss_passives_low gives a
+       three sigma 0.847 Vpp at slow, the least of the three corners, against 0.6, with the samples at 0.867 to 0.972 Vpp. At ss_passives_low, project row ready_threshold_3sigma_low in ``signoff/satlo_crossing.toml`` gives mean less three sigma 0.871 Vpp in the same CI run. A scratch run of 30 samples at ss_passives_low gives a
        sigma of 16.4 mVpp, against 33.4 before (design notes, "Threshold under
        its guard at a crossing").
    * - 18
@@ -342,7 +342,7 @@ macros.
      - None under the specification's varactor.
      - ``make tuning-sweep`` (every code, VTUNE 0 to 1.6 V in 0.1 V steps,
        every corner) and the datasheet's K_VCO curves and 3:1 windows
-       (``doc/datasheet.rst``, "Tuning"), on the working tree of commit 4a62240: the largest K_VCO is -212 MHz/V (code 0) at tt, -257 at slow and -198 at fast, and K_VCO stays within 3:1 of it from 0.7 to 1.3 V at tt, from 0.8 or 0.9 to 1.3 V at slow and from 0.6 to 1.3 V at fast, in every code. The phase_noise bench runs
+       (``doc/datasheet.rst``, "Tuning"), on the cells and benches of commit 04e2303: the largest K_VCO is -211 MHz/V (code 0) at tt, -257 at slow and -198 at fast, and K_VCO stays within 3:1 of it from 0.7 to 1.3 V at tt, from 0.8 or 0.9 to 1.3 V at slow and from 0.6 to 1.3 V at fast, in every code. The phase_noise bench runs
        each code at its steepest VTUNE and 0.2 V either side.
 
 Review of the changed plan
@@ -399,7 +399,9 @@ Review of the changed plan
      - The drop follows the resistor corner no more, as for finding 17, so no
        raise of the threshold was needed at either crossing.
      - Project row ready_threshold_max_high at ff_passives_high in
-       ``signoff/satlo_crossing.toml``: a scratch run of the cells of commit 72a5fd8 gives 0.894 to 0.939 Vpp at ff_passives_high, against 1.23 (1.057 to 1.122 before).
+       ``signoff/satlo_crossing.toml``: the CI run of commit 96e1451 gives
+       0.894 to 0.939 Vpp over 10 samples at ff_passives_high, against 1.23
+       (1.057 to 1.122 before), with SIGNOFF PASS for that configuration.
    * - 24
      - A VGN filter cap the size of the tail's can't reach its awake level at
        fast within the wake.
@@ -410,6 +412,8 @@ Review of the changed plan
      - The wake benches print freq_err_ready_pct (CI run of commit
        9fe1701): 0.04 to 0.19% at code 0 over the 30 wake samples, so VGN and
        VTAIL are near their awake levels at READY. At code 7 and VTUNE 1.5 V,
-       wake_alt gives 4.82% at fast and wake_pulse 4.17% and 2.76% at tt and
-       fast, the same as before the filters; that case is listed in
-       ``signoff/pending``.
+       wake_alt gave 4.82% at fast and wake_pulse 4.17% and 2.76% at tt and
+       fast in that run. In the CI run of commit 96e1451, after the READY
+       threshold of findings 17 and 23, the same benches give 0.006 to
+       0.061% (wake_alt) and 0.014 to 0.118% (wake_pulse) over tt, slow and
+       fast, and the wake bench 0.020 to 0.127% at code 0.

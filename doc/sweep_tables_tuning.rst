@@ -1,4 +1,4 @@
-.. Written by doc/sweep_tables.py from make tuning-sweep on the working tree of commit 4a62240 with the sweep benches.
+.. Written by doc/sweep_tables.py from make tuning-sweep on the cells and benches of commit 04e2303.
 
 Frequency and K_VCO at tt:
 
@@ -13,58 +13,58 @@ Frequency and K_VCO at tt:
      - 3:1 window (V)
      - failed points
    * - 0
-     - 2.6719
-     - 2.6455
-     - 2.5400
-     - -212
+     - 2.6685
+     - 2.6422
+     - 2.5370
+     - -211
      - 0.7 to 1.3
      - 0
    * - 1
-     - 2.6142
-     - 2.5899
-     - 2.4892
+     - 2.6110
+     - 2.5868
+     - 2.4864
      - -204
      - 0.7 to 1.3
      - 0
    * - 2
-     - 2.5595
-     - 2.5370
-     - 2.4408
-     - -197
+     - 2.5564
+     - 2.5341
+     - 2.4381
+     - -196
      - 0.7 to 1.3
      - 0
    * - 3
-     - 2.5075
-     - 2.4868
-     - 2.3946
+     - 2.5046
+     - 2.4839
+     - 2.3920
      - -190
      - 0.7 to 1.3
      - 0
    * - 4
-     - 2.4582
-     - 2.4390
-     - 2.3506
+     - 2.4554
+     - 2.4363
+     - 2.3481
      - -184
      - 0.7 to 1.3
      - 0
    * - 5
-     - 2.4114
-     - 2.3936
-     - 2.3087
+     - 2.4087
+     - 2.3910
+     - 2.3063
      - -178
      - 0.7 to 1.3
      - 0
    * - 6
-     - 2.3667
-     - 2.3501
-     - 2.2685
+     - 2.3641
+     - 2.3476
+     - 2.2662
      - -172
      - 0.7 to 1.3
      - 0
    * - 7
-     - 2.3240
-     - 2.3085
-     - 2.2301
+     - 2.3215
+     - 2.3061
+     - 2.2278
      - -167
      - 0.7 to 1.3
      - 0
@@ -82,58 +82,58 @@ Frequency and K_VCO at slow:
      - 3:1 window (V)
      - failed points
    * - 0
-     - 2.5697
-     - 2.5594
-     - 2.4369
+     - 2.5665
+     - 2.5562
+     - 2.4340
      - -257
      - 0.8 to 1.3
      - 0
    * - 1
-     - 2.5071
-     - 2.4983
-     - 2.3824
-     - -249
+     - 2.5040
+     - 2.4953
+     - 2.3797
+     - -248
      - 0.8 to 1.3
      - 0
    * - 2
-     - 2.4483
-     - 2.4407
-     - 2.3312
-     - -240
+     - 2.4454
+     - 2.4379
+     - 2.3286
+     - -239
      - 0.9 to 1.3
      - 0
    * - 3
-     - 2.3932
-     - 2.3866
-     - 2.2830
-     - -231
+     - 2.3904
+     - 2.3839
+     - 2.2806
+     - -230
      - 0.9 to 1.3
      - 0
    * - 4
-     - 2.3416
-     - 2.3359
-     - 2.2378
+     - 2.3390
+     - 2.3333
+     - 2.2354
      - -222
      - 0.9 to 1.3
      - 0
    * - 5
-     - 2.2933
-     - 2.2882
-     - 2.1951
+     - 2.2907
+     - 2.2857
+     - 2.1929
      - -214
      - 0.9 to 1.3
      - 0
    * - 6
-     - 2.2477
-     - 2.2431
-     - 2.1547
+     - 2.2452
+     - 2.2407
+     - 2.1526
      - -206
      - 0.9 to 1.3
      - 0
    * - 7
-     - 2.2045
-     - 2.2005
-     - 2.1164
+     - 2.2022
+     - 2.1982
+     - 2.1143
      - -198
      - 0.9 to 1.3
      - 0
@@ -151,58 +151,58 @@ Frequency and K_VCO at fast:
      - 3:1 window (V)
      - failed points
    * - 0
-     - 2.7673
-     - 2.7273
-     - 2.6346
+     - 2.7637
+     - 2.7238
+     - 2.6314
      - -198
      - 0.6 to 1.3
      - 0
    * - 1
-     - 2.7123
-     - 2.6746
-     - 2.5859
-     - -191
+     - 2.7088
+     - 2.6712
+     - 2.5828
+     - -190
      - 0.6 to 1.3
      - 0
    * - 2
-     - 2.6598
-     - 2.6243
-     - 2.5393
-     - -184
+     - 2.6564
+     - 2.6210
+     - 2.5363
+     - -183
      - 0.6 to 1.3
      - 0
    * - 3
-     - 2.6098
-     - 2.5762
-     - 2.4947
+     - 2.6066
+     - 2.5731
+     - 2.4918
      - -177
      - 0.6 to 1.3
      - 0
    * - 4
-     - 2.5621
-     - 2.5304
-     - 2.4521
+     - 2.5590
+     - 2.5274
+     - 2.4493
      - -171
      - 0.6 to 1.3
      - 0
    * - 5
-     - 2.5168
-     - 2.4869
-     - 2.4115
-     - -165
+     - 2.5138
+     - 2.4840
+     - 2.4089
+     - -164
      - 0.6 to 1.3
      - 0
    * - 6
-     - 2.4734
-     - 2.4451
-     - 2.3726
-     - -160
+     - 2.4705
+     - 2.4422
+     - 2.3700
+     - -159
      - 0.6 to 1.3
      - 0
    * - 7
-     - 2.4319
-     - 2.4050
-     - 2.3353
+     - 2.4291
+     - 2.4024
+     - 2.3328
      - -154
      - 0.6 to 1.3
      - 0

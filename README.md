@@ -63,7 +63,7 @@ phase-noise figure is an LTV model estimate, because ngspice has no periodic
 noise analysis. The wake and READY threshold rows ran 10 mismatch samples at
 each corner. The table is that run's `spec/table.md` with the Core column
 added. The last line of the run was `SIGNOFF OPEN`, and every row that fails is
-in `signoff/pending`. The drawn core's own configuration (`signoff/satlo_core.toml`) gave `SIGNOFF PASS` in the CI run of commit 9fe1701, and the core has not changed since. `signoff/satlo_crossing.toml` judges the READY threshold at the two passive crossings, where scratch runs of the cells of commit 72a5fd8 gave mean less three sigma 0.871 Vpp at ss_passives_low and at most 0.939 Vpp at ff_passives_high. Phase noise at 1 MHz meets -108 dBc/Hz at every
+in `signoff/pending`. The drawn core's own configuration (`signoff/satlo_core.toml`) gave `SIGNOFF PASS` in the CI runs of commits 9fe1701 and 96e1451. `signoff/satlo_crossing.toml` judges the READY threshold at the two passive crossings, and gave `SIGNOFF PASS` in the CI run of commit 96e1451: mean less three sigma 0.871 Vpp at ss_passives_low and at most 0.939 Vpp at ff_passives_high. Phase noise at 1 MHz meets -108 dBc/Hz at every
 corner, with 1.2 dB to spare at fast, where the tail device's own flicker
 (-113.2 dBc/Hz) and the pair's flicker (-112.6 dBc/Hz) lead. The -115 dBc/Hz
 stretch at tt is missed at -110.3 dBc/Hz. The READY threshold lies between
