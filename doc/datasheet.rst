@@ -12,7 +12,7 @@ buffer the tank onto OUTP and OUTN, and a peak detector with a comparator
 raises READY.
 
 Every figure in this datasheet names the run that made it. The tables by corner
-come from ``.ci/run`` on a clean clone of commit 96e1451. Every bench of the
+come from ``.ci/run`` on a clean clone of commit 83acabc. Every bench of the
 whole macro runs on the C-only extraction of the drawn core, with the bias,
 buffers, detector and comparator as schematics and estimated wire loads between
 them. Every phase-noise figure is an estimate of the LTV model in ``model/``,
@@ -188,27 +188,27 @@ The terms at the worst point, at 1 MHz:
    * - phase noise at 100 kHz
      - -79.5
      - -83.0
-     - -78.7
+     - -78.6
    * - phase noise at 1 MHz
      - -110.3
      - -114.6
-     - -109.2
+     - -109.1
    * - phase noise at 10 MHz
      - -136.1
      - -139.4
-     - -135.3
+     - -135.1
    * - term: tank and every other source at the tank
-     - -130.7
+     - -130.4
      - -132.1
-     - -129.7
+     - -129.3
    * - term: pair channel noise
-     - -122.4
+     - -122.3
      - -124.9
-     - -121.8
+     - -121.5
    * - term: pair flicker
-     - -114.6
-     - -120.3
-     - -112.6
+     - -114.5
+     - -120.4
+     - -112.4
    * - term: tail (VTAIL pin and tail device)
      - -113.2
      - -117.7
@@ -236,15 +236,15 @@ The terms at the worst point, at 1 MHz:
    * - figure of merit (dB)
      - 170.8
      - 175.6
-     - 169.5
+     - 169.4
    * - core and bias power (mW)
-     - 6.23
+     - 6.24
      - 5.12
-     - 7.11
+     - 7.13
    * - rms ISF of TANKP
-     - 0.479
-     - 0.408
-     - 0.458
+     - 0.488
+     - 0.407
+     - 0.476
    * - tank noise current (pA/rtHz)
      - 7.54
      - 6.87
@@ -263,8 +263,8 @@ minutes on 6 of the machine's 8 cores). Every code meets -108 dBc/Hz at 1 MHz
 at every corner. The worst is code 0 at VTUNE 0.8 V at each corner: -110.1
 dBc/Hz at tt, -114.1 at slow and -109.0 at fast, and each higher code is
 quieter at its worst point, with a lower carrier and, at 0.8 V, a smaller
-K_VCO. The sweep's worst points agree with the phase_noise rows
-above within 0.5 dB.
+K_VCO. The sweep's worst points lie within 0.6 dB of the
+phase_noise rows above.
 
 .. include:: sweep_tables_pn.rst
 
@@ -396,7 +396,7 @@ Where the figures come from
      - Run
      - Written by
    * - Tables by corner, phase-noise terms, wake, clock, sleep
-     - ``.ci/run`` on a clean clone of commit 96e1451
+     - ``.ci/run`` on a clean clone of commit 83acabc
      - ``doc/datasheet_tables.py``, ``doc/plot_curves.py``
    * - Frequency and K_VCO of every code, tuning curves
      - ``make tuning-sweep`` on the cells and benches of commit 04e2303

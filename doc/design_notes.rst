@@ -332,9 +332,9 @@ one phase (design failures, "Impulses bunched at one phase of the cycle").
 ``make pn-sweep`` on commit 8fa51d8 took 139.9 CPU-minutes of user time and
 1.7 of system time in 26.2 minutes on 6 of the machine's 8 cores, with no
 failed code. Its worst point at every corner is code 0 at VTUNE 0.8 V:
--110.1 dBc/Hz at 1 MHz at tt, -114.1 at slow and -109.0 at fast, within 0.5 dB
-of the phase_noise bench's worst points in the CI run of commit 96e1451
-(-110.3, -114.6 and -109.2). Its tables are ``doc/sweep_tables_pn.rst``.
+-110.1 dBc/Hz at 1 MHz at tt, -114.1 at slow and -109.0 at fast, within 0.6 dB
+of the phase_noise bench's worst points in the CI run of commit 83acabc
+(-110.3, -114.6 and -109.1). Its tables are ``doc/sweep_tables_pn.rst``.
 
 Drawn core
 ----------
@@ -646,27 +646,20 @@ the model always high by 0.05 to 0.13%.
 CI time
 -------
 
-The table below comes from the clean-clone ``.ci/run`` of commit 907719e on an
-8-core machine, written by ``python3 doc/cpu_table.py`` from that run's
-``build/signoff/satlo`` folder. That run stopped after ``signoff/satlo.toml``,
-whose clock and tuning benches failed (design failures, "Tuning bench too
-slow for the CI budget"), so the drawn core's configuration and
-``signoff/satlo_crossing.toml`` did not run in it. For a deck bench the table
-gives each single-threaded ngspice run's time from its deck being written to
-its log's last write, which is its CPU time only while no more runs than cores
+The table below comes from the clean-clone ``.ci/run`` of commit 83acabc on an
+8-core machine with an empty HOME, written by ``python3 doc/cpu_table.py`` from
+that run's ``build/signoff/satlo`` folder. For a deck bench the table gives
+each single-threaded ngspice run's time from its deck being written to its
+log's last write, which is its CPU time only while no more runs than cores
 share the machine. For the model's benches, marked (model), it adds up the CPU
 time that the model kept for each of its ngspice runs. The shell's own count
-for that run was 147.8 CPU-minutes of user time and 1.4 of system time in
-1356 s, against the 180 CPU-minute budget, and the model's benches and the
-planted faults' reruns took 51.5. The tuning bench, read as a staircase, fell
-from 28.1 to 17.0 minutes, which makes room for the crossing configuration:
-20 READY threshold runs, 10 at ss_passives_low of about 36 s and 10 at
-ff_passives_high of about 25 s with the ramp from 0.75 Vpp, about 10
-CPU-minutes, and about 1 CPU-minute for the drawn core's configuration, so the
-whole of CI should come to about 160 CPU-minutes. A later clean-clone run of
-commit 96e1451 shared the machine with a second copy of itself for half an
-hour and lost runs that were ended by mistake, so its counts are not used. The
-longest single ngspice run is a tuning corner at 358 s, against the 15-minute
+for the whole run was 165.0 CPU-minutes of user time and 1.6 of system time
+in 1523 s, against the 180 CPU-minute budget and the 120-minute limit; the
+model's benches and the planted faults' reruns took 53.3. The same run's
+``signoff/satlo_crossing.toml`` took 8.9 minutes over its 20 READY threshold
+runs (longest 40 s) and ``signoff/satlo_core.toml`` 1.5 minutes over its 3
+core runs (longest 29 s), by the same script on their folders. The longest
+single ngspice run is a band_change corner at 500 s, against the 15-minute
 limit.
 
 .. list-table::
@@ -683,39 +676,39 @@ limit.
    * - faults/tail_reference_three_units/run/spec/startup
      - 3
      - 1
-     - 0.1
+     - 0.0
    * - faults/vgn_filter_cap_left_out/run/spec/phase_noise_gates (model)
      - 6
-     - 26
+     - 27
      - 1.4
    * - spec/band_change
      - 2
-     - 490
-     - 15.8
+     - 500
+     - 16.2
    * - spec/buffer_loop
      - 3
      - 0
      - 0.0
    * - spec/clock
      - 5
-     - 33
-     - 2.6
+     - 35
+     - 2.8
    * - spec/model_freq (model)
      - 144
-     - 9
-     - 13.4
+     - 12
+     - 14.9
    * - spec/phase_noise (model)
      - 75
-     - 117
-     - 35.3
+     - 114
+     - 35.7
    * - spec/phase_noise_gates (model)
      - 6
-     - 26
-     - 1.3
+     - 27
+     - 1.4
    * - spec/ready_threshold
      - 30
-     - 36
-     - 16.5
+     - 40
+     - 16.8
    * - spec/sleep
      - 1
      - 1
@@ -726,36 +719,36 @@ limit.
      - 0.0
    * - spec/supply_ramp
      - 2
-     - 265
-     - 8.0
+     - 269
+     - 8.1
    * - spec/tuning
      - 3
-     - 358
-     - 17.0
+     - 397
+     - 19.4
    * - spec/wake
      - 30
-     - 53
-     - 23.1
+     - 52
+     - 22.7
    * - spec/wake_alt
      - 3
-     - 46
-     - 2.1
+     - 56
+     - 2.5
    * - spec/wake_pulse
      - 3
-     - 157
-     - 7.3
+     - 184
+     - 8.1
    * - spec/wake_rails
      - 5
-     - 48
-     - 3.8
+     - 56
+     - 4.3
    * - model benches
      - 231
      -
-     - 51.5
+     - 53.3
    * - total
      - 327
      -
-     - 147.8
+     - 154.3
 
 Design failures
 ---------------

@@ -51,7 +51,7 @@ operating conditions, tuning and K_VCO of every band, phase noise, power by
 block and the wake, by corner.
 
 Every figure below comes from `signoff run signoff/satlo.toml`, run by `.ci/run` on
-a clean clone of commit 96e1451, at the corners tt (1.8 V, 27 C), slow (ss,
+a clean clone of commit 83acabc, at the corners tt (1.8 V, 27 C), slow (ss,
 1.62 V, -40 C, high res and cap) and fast (ff, 1.98 V, 85 C, low res and cap).
 Every bench of the whole macro runs on the C-only extraction of the drawn core,
 with the bias, buffer, detector and comparator as schematics with the estimated
@@ -63,9 +63,9 @@ phase-noise figure is an LTV model estimate, because ngspice has no periodic
 noise analysis. The wake and READY threshold rows ran 10 mismatch samples at
 each corner. The table is that run's `spec/table.md` with the Core column
 added. The last line of the run was `SIGNOFF OPEN`, and every row that fails is
-in `signoff/pending`. The drawn core's own configuration (`signoff/satlo_core.toml`) gave `SIGNOFF PASS` in the CI runs of commits 9fe1701 and 96e1451. `signoff/satlo_crossing.toml` judges the READY threshold at the two passive crossings, and gave `SIGNOFF PASS` in the CI run of commit 96e1451: mean less three sigma 0.871 Vpp at ss_passives_low and at most 0.939 Vpp at ff_passives_high. Phase noise at 1 MHz meets -108 dBc/Hz at every
-corner, with 1.2 dB to spare at fast, where the tail device's own flicker
-(-113.2 dBc/Hz) and the pair's flicker (-112.6 dBc/Hz) lead. The -115 dBc/Hz
+in `signoff/pending`. The drawn core's own configuration (`signoff/satlo_core.toml`) gave `SIGNOFF PASS` in the CI runs of commits 9fe1701, 96e1451 and 83acabc. `signoff/satlo_crossing.toml` judges the READY threshold at the two passive crossings, and gave `SIGNOFF PASS` in the CI runs of commits 96e1451 and 83acabc: mean less three sigma 0.871 Vpp at ss_passives_low and at most 0.939 Vpp at ff_passives_high. Phase noise at 1 MHz meets -108 dBc/Hz at every
+corner, with 1.1 dB to spare at fast, where the tail device's own flicker
+(-113.2 dBc/Hz) and the pair's flicker (-112.4 dBc/Hz) lead. The -115 dBc/Hz
 stretch at tt is missed at -110.3 dBc/Hz. The READY threshold lies between
 0.867 and 0.972 Vpp over every sample, with mean less three sigma at least
 0.847 Vpp. The device-voltage margins over the wake miss at fast by 10 to
@@ -80,8 +80,8 @@ and slow.
 | Lowest frequency of all codes | at most 2.38 | 2.334 | GHz | fast | 2.1156 | 2.334 | met on the schematic | extracted |
 | Highest frequency of all codes | at least 2.52 | 2.5665 | GHz | slow | 2.5665 | 2.7635 | met on the schematic | extracted |
 | Least overlap of adjacent bands | at least 10 | 54.62 | % | slow | 54.62 | 60.55 | met on the schematic | extracted |
-| Phase noise at 1 MHz offset (LTV model estimate) | at most -108 | -109.23 | dBc/Hz | fast | -114.59 | -109.23 | met on the schematic | extracted (model) |
-| Phase noise at 1 MHz offset, typical (LTV model estimate) | at most -115 | -110.3 | dBc/Hz | tt | -110.3 | -110.3 | missed on the schematic (stretch) | extracted (model) |
+| Phase noise at 1 MHz offset (LTV model estimate) | at most -108 | -109.14 | dBc/Hz | fast | -114.6 | -109.14 | met on the schematic | extracted (model) |
+| Phase noise at 1 MHz offset, typical (LTV model estimate) | at most -115 | -110.26 | dBc/Hz | tt | -110.26 | -110.26 | missed on the schematic (stretch) | extracted (model) |
 | Awake power | at most 11 | 7.4922 | mW | tt | 7.3356 | 7.4922 | met on the schematic | extracted |
 | Differential tank swing at 1.62 V | at least 0.8 | 1.3592 | Vpp | slow temp=-40 | 1.3592 | 2.1726 | met on the schematic | extracted |
 | PD falling to READY high with swing within 10% of settled | at most 200 | 82.23 | ns | slow sample 3 | 47.66 | 82.23 | met on the schematic | extracted |
@@ -129,16 +129,16 @@ point at every corner is code 0 at 0.2 V below its steepest VTUNE.
 | Term | tt | slow | fast |
 |---|---|---|---|
 | worst point, VTUNE (V) | 0.88 | 0.96 | 0.80 |
-| total at 1 MHz | -110.3 | -114.6 | -109.2 |
-| tank and every other source at the tank | -130.7 | -132.1 | -129.7 |
-| pair channel noise | -122.4 | -124.9 | -121.8 |
-| pair flicker | -114.6 | -120.3 | -112.6 |
+| total at 1 MHz | -110.3 | -114.6 | -109.1 |
+| tank and every other source at the tank | -130.4 | -132.1 | -129.3 |
+| pair channel noise | -122.3 | -124.9 | -121.5 |
+| pair flicker | -114.5 | -120.4 | -112.4 |
 | tail, VTAIL pin | -124.5 | -129.6 | -123.3 |
 | tail, the tail device's own noise | -113.5 | -118.0 | -113.2 |
 | VGN and NMOS gates | -129.0 | -126.5 | -131.4 |
 | varactor gates | -125.7 | -126.3 | -125.7 |
 | bank unit nodes | -138.7 | -137.6 | -137.3 |
-| figure of merit (dB) | 170.8 | 175.6 | 169.5 |
+| figure of merit (dB) | 170.8 | 175.6 | 169.4 |
 
 The curves below come from the same run. The tuning plot shows codes 0 and 7 over
 VTUNE, and the dotted lines are the specification's 2.38 and 2.52 GHz. The wake
