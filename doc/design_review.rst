@@ -388,10 +388,11 @@ Review of the changed plan
      - Symmetric nodes stepped together in one staircase run per code and
        round, core and bias without the output stages in the oscillating
        runs, the impulse part once per corner at the worst point.
-     - The CPU table in the design notes (CI run of commit 9fe1701):
-       the model's benches and the fault's rerun take 57.6 CPU-minutes over
-       the three corners against 70, and the whole of CI 170.8 CPU-minutes of
-       user time against 180. The longest ngspice run of the model is 125 s.
+     - The CPU table in the design notes (CI run of commit 83acabc):
+       the model's benches and the fault's rerun take 53.3 CPU-minutes over
+       the three corners against 70, and the whole of CI 165.0 CPU-minutes of
+       user time against 180. The longest ngspice run of the model is 114 s.
+       The CI run of commit 9fe1701 gave 57.6, 170.8 and 125 s.
    * - 23
      - A 12% higher READY threshold breaks the 1.23 Vpp row at the crossing
        of fast devices with high passives.
