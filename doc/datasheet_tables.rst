@@ -1,4 +1,4 @@
-.. Written by doc/datasheet_tables.py from the signoff runs of commit 96e1451.
+.. Written by doc/datasheet_tables.py from the signoff runs of commit 83acabc.
 
 .. list-table::
    :header-rows: 1
@@ -44,7 +44,7 @@
      - dBc/Hz
      - -110.3
      - -114.6
-     - -109.2
+     - -109.1
    * - Phase noise at 1 MHz offset, typical (LTV model estimate)
      - at most -115, goal
      - dBc/Hz
