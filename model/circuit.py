@@ -98,6 +98,31 @@ def macro(code, vtune, drive=None, loads=True, steps=None):
     return "\n".join(lines) + "\n"
 
 
+# PD_INT and its timer ramps also balance at a mid-rail DC point, which a
+# .nodeset guess alone does not avoid (ff, 1.62 V, -40 C). The .noise runs
+# therefore solve their operating point with sources at the awake levels, and
+# the point counts as the circuit's own only where those sources carry no current.
+HOLDS = (("VHOLD_PD", "pd_int", "0"), ("VHOLD_RAMP1", "xbias.ramp1", "{vdd}"),
+         ("VHOLD_RAMP2", "xbias.ramp2", "{vdd}"))
+
+
+def awake_hold():
+    """Sources that hold the released reset and its ramps at their awake levels."""
+    return "* hold the released reset\n" + "".join(f"{name} {node} 0 {level}\n" for name, node, level in HOLDS)
+
+
+def awake_report():
+    """Control lines that solve the held operating point and print it for the awake check."""
+    lines = ["op", "let op_pd_int = v(pd_int)", "let op_settle = v(settle)"]
+    names = []
+    for name, _, _ in HOLDS:
+        lines.append(f"let hold_{name.lower()} = abs(i({name.lower()}))")
+        names.append(f"$&hold_{name.lower()}")
+    lines += ['echo "op_pd_int $&op_pd_int op_settle $&op_settle"',
+              f'echo "op_hold {" ".join(names)}"']
+    return lines
+
+
 def core_devices(netlist_text):
     """(fields, lower-case terminal nodes, lower-case model) of each device instance of satlo_core."""
     inside = False

@@ -266,8 +266,7 @@ def noise_deck(code, level, node_slopes, netlist_text):
     its channel current, which no node carries.
     """
     lines = [f"satlo model noise code {code}", circuit.header(),
-             circuit.macro(code, level, loads=True),
-             ".nodeset v(pd_int)=0 v(xbias.ramp1)={vdd} v(xbias.ramp2)={vdd}"]
+             circuit.macro(code, level, loads=True), circuit.awake_hold()]
     outputs = {"total": [(node, slope) for nodes, slope in node_slopes.values() for node in nodes]}
     for group, (nodes, slope) in node_slopes.items():
         outputs.setdefault(term_group(group), []).extend((node, slope) for node in nodes)
@@ -284,10 +283,8 @@ def noise_deck(code, level, node_slopes, netlist_text):
               "HTAIL htail 0 VTSENSE 1",
               "RHTAIL htail 0 1meg noisy=0",
               tail_device(netlist_text)]
-    control = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale", "op",
-               "let op_pd_int = v(pd_int)", "let op_settle = v(settle)",
+    control = [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"] + circuit.awake_report() + [
                "let gate_bias = v(vtail_core)", "let drain_bias = v(xcore.tail)",
-               'echo "op_pd_int $&op_pd_int op_settle $&op_settle"',
                'echo "op_vtail $&gate_bias op_tail $&drain_bias"',
                "alter vtgate dc = $&gate_bias", "alter vtdrain dc = $&drain_bias"]
     plot = 1

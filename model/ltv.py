@@ -198,10 +198,9 @@ def device_densities(log_text):
 def tank_deck(code, level, carrier):
     """Deck of the .noise run at the differential zero crossing, referred to a current across the tank."""
     lines = [f"satlo model tank noise code {code}", circuit.header(),
-             circuit.macro(code, level, loads=True),
-             ".nodeset v(pd_int)=0 v(xbias.ramp1)={vdd} v(xbias.ramp2)={vdd}",
+             circuit.macro(code, level, loads=True), circuit.awake_hold(),
              "IAC tankp tankn dc 0 ac 1",
-             ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+             ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"] + circuit.awake_report() + [
              f"noise v(tankp, tankn) IAC lin 3 {0.98 * carrier:.6g} {1.02 * carrier:.6g} 1",
              "setplot noise1", "wrdata tank.dat all", spice.end_marker(), ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -98,15 +98,29 @@ def fm_noise(work, points, netlist_text, workers):
                              for offset in OFFSETS}
 
 
+HOLD_LIMIT = 1e-6
+
+
 def check_awake(log):
-    """The .noise operating point must be the awake one, with the reset released."""
+    """The .noise operating point must be the awake one, with the reset released by the circuit itself.
+
+    The held sources must carry less than HOLD_LIMIT, which the timer ramps'
+    charge current and the reset's drivers exceed many times over wherever
+    the circuit would rather sit elsewhere.
+    """
+    state = hold = None
     for line in log.splitlines():
         fields = line.split()
-        if fields[:1] == ["op_pd_int"]:
+        if fields[:1] == ["op_pd_int"] and len(fields) == 4:
+            state = line
             if float(fields[1]) > 0.1 or float(fields[3]) > 0.1:
                 raise waveform.ModelError(f"the noise run's operating point is not awake: {line}")
-            return
-    raise waveform.ModelError("the noise run printed no operating point")
+        elif fields[:1] == ["op_hold"] and len(fields) == 1 + len(circuit.HOLDS):
+            hold = line
+            if any(not math.isfinite(float(field)) or float(field) > HOLD_LIMIT for field in fields[1:]):
+                raise waveform.ModelError(f"the noise run's held operating point is not the circuit's own: {line}")
+    if state is None or hold is None:
+        raise waveform.ModelError("the noise run printed no operating point")
 
 
 def fm_terms(point, offset):
@@ -148,6 +162,7 @@ def ltv_terms(work, point, sensitivity, reference, stop, netlist_text, workers):
     carrier = point["frequency"]
     logs = spice.run_all([(ltv.device_deck(devices, samples), work / "devices", "devices"),
                           (ltv.tank_deck(point["code"], point["level"], carrier), work / "tank", "tank")], workers)
+    check_awake(logs[1])
     densities = ltv.device_densities(logs[0])
     table = noise.read(work / "tank" / "tank.dat")
     names = [devices["nmos"][0].lower(), devices["pmos"][0].lower()]

@@ -95,11 +95,26 @@ def test_levels_stay_in_the_tuning_range():
 
 
 def test_noise_run_not_awake_fails():
+    held = "op_hold 2e-12 3e-10 1e-10\n"
     with pytest.raises(waveform.ModelError):
-        phase_noise.check_awake("op_pd_int 0.79 op_settle 1.6\n")
+        phase_noise.check_awake("op_pd_int 0.79 op_settle 1.6\n" + held)
     with pytest.raises(waveform.ModelError):
         phase_noise.check_awake("nothing here\n")
-    phase_noise.check_awake("op_pd_int 1e-9 op_settle 2e-9\n")
+    phase_noise.check_awake("op_pd_int 1e-9 op_settle 2e-9\n" + held)
+
+
+def test_noise_run_held_against_the_circuit_fails():
+    awake = "op_pd_int 0 op_settle 2e-9\n"
+    with pytest.raises(waveform.ModelError):
+        phase_noise.check_awake(awake + "op_hold 4.1e-4 1e-10 1e-10\n")
+    with pytest.raises(waveform.ModelError):
+        phase_noise.check_awake(awake + "op_hold 1e-10 1e-10 1.2e-5\n")
+    with pytest.raises(waveform.ModelError):
+        phase_noise.check_awake(awake)
+    with pytest.raises(waveform.ModelError):
+        phase_noise.check_awake(awake + "op_hold 1e-10 1e-10\n")
+    with pytest.raises(waveform.ModelError):
+        phase_noise.check_awake(awake + "op_hold 1e-10 nan 1e-10\n")
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
