@@ -16,9 +16,12 @@ PYTHON = python3
 CROSSING_BENCHES = core_osc core_startup bias_wake bias_ramp buffer_drive detector_ready ready_threshold clock
 CROSSINGS = ss_lowv_hot ff_lowv_hot ff_highv_cold tt_lowv tt_highv ss_passives_low ff_passives_high
 SWEEP_CORNERS = tt slow fast
+PN_CROSSINGS = tt_lowv_cold tt_lowv_hot tt_highv_cold tt_highv_hot \
+  ss_lowv_cold ss_lowv_hot ss_highv_cold ss_highv_hot \
+  ff_lowv_cold ff_lowv_hot ff_highv_cold ff_highv_hot
 comma = ,
 
-.PHONY: all env sim block crossings tuning-sweep pn-sweep layout extract signoff test lock clean
+.PHONY: all env sim block crossings pn-crossings tuning-sweep pn-sweep layout extract signoff test lock clean
 
 all: test
 
@@ -63,6 +66,17 @@ crossings: env extract
 	  exit 1; \
 	fi; \
 	echo "every crossing run finished"
+
+# Run the phase-noise model at every crossing of process, supply and temperature
+# A failed corner stays in the log with its reason, and the target fails.
+pn-crossings: env extract
+	@mkdir -p build/crossings; \
+	status=0; \
+	signoff sim benches/crossings.toml phase_noise --corner $(subst $(eval) ,$(comma),$(PN_CROSSINGS)) -j 4 \
+	  --out build/crossings/phase_noise > build/crossings/phase_noise.log 2>&1 || status=$$?; \
+	sed 's/^/  /' build/crossings/phase_noise.log; \
+	if [ $$status != 0 ]; then echo "phase-noise crossings failed, build/crossings/phase_noise.log"; exit 1; fi; \
+	echo "every phase-noise crossing run finished"
 
 # Sweep VTUNE over every band code at each corner
 # A failed corner is listed and the loop goes on, and a point that failed stays

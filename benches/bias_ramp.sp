@@ -11,7 +11,7 @@ xmr2 iref nref sup sup sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=1
 xbias iref 0 0 vtail vgn vbank vbank_lo bias_ok PD_INT settle ib_det ib_cmp sup 0 satlo_bias
 
 * core tail gate and the current sinks of detector and comparator
-xmtail 0 vtail 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
+xmtail 0 vtail 0 0 sky130_fd_pr__nfet_01v8 w=420 l=1 nf=30 ad=60.9 as=64.96 pd=428.7 ps=457.28
 xmdet ib_det ib_det 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmcmp ib_cmp ib_cmp 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 cvgn vgn 0 10f

@@ -21,7 +21,7 @@ rrdy rdyin ready_int 1k
 xdut iref pd ready_int vtail vgn vbank vbank_lo bias_ok pd_int settle ib_det ib_cmp vdd 0 satlo_bias
 
 * core tail, drain held at 0.3 V
-xmtail tdrain vtail 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
+xmtail tdrain vtail 0 0 sky130_fd_pr__nfet_01v8 w=420 l=1 nf=30 ad=60.9 as=64.96 pd=428.7 ps=457.28
 vtd tdrain 0 0.3
 
 * NMOS pair gates on their bias resistors, coupled to a tank common mode that

@@ -21,7 +21,7 @@ CLN tankn 0 120f
 
 * mirror the tail from one reference unit
 IREF vdd vtail 100u
-XREF vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XREF vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=14 l=1 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 
 * stand in for VGN and VBANK
 VGN vgn 0 1.1

@@ -26,7 +26,7 @@ CEN tankn 0 40f
 
 * stand in for the bias
 IREF vdd vtail 100u
-XREF vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XREF vtail vtail 0 0 sky130_fd_pr__nfet_01v8 w=14 l=1 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 VGN vgn 0 1.1
 VBANK vbank 0 1.0
 VBANKLO vbanklo 0 0.11

@@ -49,7 +49,7 @@ xcmp hold ref ib_cmp pd_int bias_ok ready ready_int vdd 0 satlo_comparator
 
 * load VTAIL with the core's tail device
 * Its drain is held at the 0.3 V that the pair leaves the tail.
-xmtail taild vtail 0 0 sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
+xmtail taild vtail 0 0 sky130_fd_pr__nfet_01v8 w=420 l=1 nf=30 ad=60.9 as=64.96 pd=428.7 ps=457.28
 vtaild taild 0 0.3
 
 * load VGN with the NMOS gate network

@@ -10,7 +10,7 @@ xmpdn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145
 * pass IREF to the reference
 xmrefn IREF pdb g0 VSS sky130_fd_pr__nfet_01v8 w=10 l=0.25 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmrefp IREF PD g0 VDD sky130_fd_pr__pfet_01v8 w=20 l=0.25 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmref g0 g0 rs VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmref g0 g0 rs VSS sky130_fd_pr__nfet_01v8 w=14 l=1 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58   $ one tail unit; every mirror on g0 is 1 um long, as the tail is
 xmrefon rs pdb VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmg0off g0 PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -23,7 +23,7 @@ xmcfilt VSS VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=1200 l=4 nf=120 ad=174 as=17
 xmtailoff VTAIL PD VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * mirror the reference for the other blocks
-xmsense pg g0 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmsense pg g0 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmp0 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmp0off pg pdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmidet IB_DET pg VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -46,7 +46,7 @@ xmpair6 pair6 vgnr pair7 VSS sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=2 ad=2.537
 xmpair7 pair7 vgnr ps VSS sky130_fd_pr__nfet_01v8 w=17.5 l=0.15 nf=2 ad=2.5375 as=5.075 pd=18.08 ps=36.16
 xmpairon ps pdb srep VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmfollow VDD VTAIL srep VSS sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.64 ps=185.22
-xmsink srep g0 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=0.5 nf=2 ad=1.015 as=2.03 pd=7.58 ps=15.16
+xmsink srep g0 VSS VSS sky130_fd_pr__nfet_01v8 w=9.8 l=1 nf=1 ad=2.842 as=2.842 pd=20.18 ps=20.18
 xmrepoff srep PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * filter VGN
@@ -72,7 +72,7 @@ xmvgnpark VDD PD VGN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 * gates take up the tank's common-mode step and the settling swing, and hands over
 * within about 10 mV of the filtered replica. Its follower sits on g0 rather than
 * VTAIL, so switching it never reaches the filter node.
-xmbsense bsd g0 VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmbsense bsd g0 VSS VSS sky130_fd_pr__nfet_01v8 w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xmbsen bpg boost bsd VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmbsoff bsd boostb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.25 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmbpd bpg bpg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
@@ -81,7 +81,7 @@ xmbsrc VGN bpg VDD VDD sky130_fd_pr__pfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.9
 xmbpair VGN VGN bps VSS sky130_fd_pr__nfet_01v8 w=11.5 l=0.15 nf=5 ad=2.001 as=2.001 pd=15.54 ps=15.54   $ -6, 0 and +11 mV from the replica at slow, tt and fast
 xmbpon bps boostsink srepb VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 xmbfollow VDD g0 srepb VSS sky130_fd_pr__nfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.78
-xmbsink srepb g0 bsk VSS sky130_fd_pr__nfet_01v8 w=35 l=0.5 nf=10 ad=5.075 as=6.09 pd=37.9 ps=45.48
+xmbsink srepb g0 bsk VSS sky130_fd_pr__nfet_01v8 w=49 l=1 nf=7 ad=8.12 as=8.12 pd=58.32 ps=58.32
 xmbskon bsk boostsink VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmbrepoff srepb PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -89,7 +89,7 @@ xmbrepoff srepb PD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 nf=1 ad=0.29 as=0.
 * Every enable switch sits in a source at the current density of its partner, so the
 * drops cancel. No switch can pass a mid-rail node at ss, 1.62 V and -40 C, so both
 * halves of the branch are cut at the rails.
-xmwsense pwg g0 ws VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmwsense pwg g0 ws VSS sky130_fd_pr__nfet_01v8 w=14 l=1 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmwsen ws wake VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmpwd pwg pwg VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmpwoff pwg wakedn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -98,7 +98,7 @@ xmpwoff pwg wakedn VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.
 * Both halves turn off from the one driver wakedn. A skew of 1 ns between them
 * leaves about 60 mV on VTAIL, which only the filter resistor can take back.
 xmpwo VTAIL pwg VDD VDD sky130_fd_pr__pfet_01v8 w=210 l=0.5 nf=42 ad=30.45 as=31.9 pd=222.18 ps=232.76
-xmwd VTAIL VTAIL wds VSS sky130_fd_pr__nfet_01v8 w=100 l=0.5 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+xmwd VTAIL VTAIL wds VSS sky130_fd_pr__nfet_01v8 w=140 l=1 nf=10 ad=20.3 as=24.36 pd=142.9 ps=171.48
 xmwdon wds wakedn VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 
 * bias the band switches

@@ -55,7 +55,7 @@ XRG1 gaten1 VGN VSS sky130_fd_pr__res_high_po w=1 l=30   $ 10 ns with the coupli
 XRG2 gaten2 VGN VSS sky130_fd_pr__res_high_po w=1 l=30   $ 10 ns with the coupling cap; its thermal noise reaches the gate whole at 1 MHz
 
 * sink the tail current, 30 mirror units
-XMT tail VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.5 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
+XMT tail VTAIL VSS VSS sky130_fd_pr__nfet_01v8 w=420 l=1 nf=30 ad=60.9 as=64.96 pd=428.7 ps=457.28   $ its flicker reaches the frequency unfiltered; 4.6 dB less at 1 MHz than 0.5 um long at the same current
 
 * couple the varactors in inversion, wells on VDD and channels on VTUNE
 * The gates rest on VSS, the quietest and lowest bias there is, because any

@@ -221,6 +221,7 @@ def res_high_po(x1, y1, w, l, vertical=True):
 # pairs and tail
 
 FINGER = 5.0
+TAIL_FINGER = 14.0
 SD = 0.3
 STRAPS = []
 
@@ -237,7 +238,7 @@ def via1_at(cx, cy):
     box("via1", cx - 0.075, cy - 0.075, cx + 0.075, cy + 0.075)
 
 
-def finger_row(x0, y, length, units, implant, bus, bus_edge, pad=gate_pad):
+def finger_row(x0, y, length, units, implant, bus, bus_edge, pad=gate_pad, height=FINGER):
     """Draw two-finger units sharing their sources, between end dummies; return drains and pads.
 
     B units and both dummies take their gate bar on the bus side, A units on the far side.
@@ -247,8 +248,8 @@ def finger_row(x0, y, length, units, implant, bus, bus_edge, pad=gate_pad):
     count = 2 * len(units) + 2
     xr = x0 + count * length + (count + 1) * SD
     far = "top" if bus == "bottom" else "bottom"
-    box("diff", x0, y, xr, y + FINGER)
-    box(implant, x0 - 0.125, y - 0.125, xr + 0.125, y + FINGER + 0.125)
+    box("diff", x0, y, xr, y + height)
+    box(implant, x0 - 0.125, y - 0.125, xr + 0.125, y + height + 0.125)
 
     def strip(i):
         return x0 + i * pitch + SD / 2
@@ -256,23 +257,23 @@ def finger_row(x0, y, length, units, implant, bus, bus_edge, pad=gate_pad):
     def finger(i, side):
         fx = x0 + SD + i * pitch
         if side == "top":
-            box("poly", fx, y - 0.13, fx + length, y + FINGER + 0.36)
+            box("poly", fx, y - 0.13, fx + length, y + height + 0.36)
         else:
-            box("poly", fx, y - 0.36, fx + length, y + FINGER + 0.13)
+            box("poly", fx, y - 0.36, fx + length, y + height + 0.13)
         return fx
 
     def bar(xa, xb, side):
-        gy = y + FINGER + 0.36 if side == "top" else y - 0.69
+        gy = y + height + 0.36 if side == "top" else y - 0.69
         box("poly", xa, gy, xb, gy + 0.33)
         return gy + 0.165
 
     # contact every strip
     for i in range(count + 1):
-        strip_contacts(strip(i) - SD / 2, y, strip(i) + SD / 2, y + FINGER)
+        strip_contacts(strip(i) - SD / 2, y, strip(i) + SD / 2, y + height)
 
     # cover the bar rows with npc
     for side in [bus] + ([far] if "A" in units else []):
-        ny = y + FINGER + 0.34 if side == "top" else y - 0.71
+        ny = y + height + 0.34 if side == "top" else y - 0.71
         box("npc", x0, ny, xr, ny + 0.37)
 
     # join each unit's fingers
@@ -286,10 +287,10 @@ def finger_row(x0, y, length, units, implant, bus, bus_edge, pad=gate_pad):
         pad(cx, cy)
         result[device].append(cx)
         result["pad" + device].append((cx, cy))
-        box("met1", cx - 0.13, y - 0.03, cx + 0.13, y + FINGER + 0.03)
+        box("met1", cx - 0.13, y - 0.03, cx + 0.13, y + height + 0.03)
 
     # run sources and outer strips to the bus
-    edge = y if bus == "bottom" else y + FINGER
+    edge = y if bus == "bottom" else y + height
     for i in [0, count] + list(range(1, count, 2)):
         box("met1", strip(i) - 0.115, edge, strip(i) + 0.115, bus_edge)
 
@@ -350,21 +351,26 @@ def pad_up(pad):
 def draw_pairs(y0):
     exits = {}
     tail_y = y0 + 3.2
-    nmos_y = y0 + 10.75
-    low_y = y0 + 19.2
+    nmos_y = tail_y + TAIL_FINGER + 2.55
+    low_y = nmos_y + 8.45
     high_y = low_y + FINGER + 3.3
     trunk = (nmos_y + 0.1, high_y + FINGER + 0.685)
 
     # draw the tail over its substrate tap
-    tail = finger_row(-24.95, tail_y, 0.5, "B" * 30, "nsdm", "bottom", y0 + 2.35, gate_contact)
+    tail = finger_row(-20.95, tail_y, 1.0, "B" * 15, "nsdm", "bottom", y0 + 2.35, gate_contact, TAIL_FINGER)
     tap_strip(-24.5, y0 + 1.65, 24.5, y0 + 2.06, "psdm")
     box("met1", -28, y0 + 0.9, 28, y0 + 2.35)
     exits["VSS"] = ("met1", (-28, y0 + 0.9, 28, y0 + 2.35))
 
+    # tap the substrate at both ends of the tail too, whose top corners lie 15 um from the tap below
+    for x in (-21.75, 21.34):
+        tap_strip(x, tail_y, x + 0.41, tail_y + TAIL_FINGER, "psdm")
+        box("met1", x + 0.03, y0 + 2.0, x + 0.38, tail_y + TAIL_FINGER - 0.03)
+
     # raise the tail drains to the tail bus
     for cx in tail["B"]:
-        box("met1", cx - 0.115, tail_y + FINGER, cx + 0.115, tail_y + FINGER + 0.3)
-    box("met1", -23.6, tail_y + FINGER + 0.2, 23.6, nmos_y - 0.9)
+        box("met1", cx - 0.115, tail_y + TAIL_FINGER, cx + 0.115, tail_y + TAIL_FINGER + 0.3)
+    box("met1", -23.6, tail_y + TAIL_FINGER + 0.2, 23.6, nmos_y - 0.9)
 
     # run VTAIL under the tail
     for cx, cy in tail["padB"]:
@@ -847,16 +853,17 @@ def draw_bank(y0):
 # floor plan
 # The centre parts lie within |x| <= 28 um, the tank-topped MIMs in a column on
 # each side under the met5 tank trunks, and the rails in the gap between.
-Y_PAIRS, Y_VARACTOR, Y_FIXED, Y_DRIVERS, Y_BANK = 0.0, 37.0, 63.5, 84.0, 112.6
+Y_PAIRS, Y_VARACTOR, Y_FIXED, Y_DRIVERS, Y_BANK = 0.0, 46.0, 72.5, 93.0, 121.6
+COUPLING_Y = Y_PAIRS + 10.0
 CAP_X = 32.5
 PLATE_X = 29.8
 RAIL_X = (28.4, 29.4)
 TRUNK_X = (26.0, 55.4)
 RING_X = 56.5
-RING_Y = (-3.5, 200.5)
+RING_Y = (-3.5, 209.5)
 FIXED_SIZE = 15.8
 FIXED_X = 4.4
-PIN_Y = 98.0
+PIN_Y = 107.0
 
 # sheet resistance in Ohm per square and cut resistance in Ohm, from the kit's Magic technology file
 SHEET = {"met1": 0.125, "met2": 0.125, "met3": 0.047, "met4": 0.047, "met5": 0.029}
@@ -973,7 +980,7 @@ def path_resistance(parts):
             if xend < 0 and x1 == edge:
                 conductance += 1 / (covered * (TRUNK_X[0] + x1) / (y2 - y1) + CUT["via4"] / drops)
         paths[name] = trunk((tank[1] + tank[3]) / 2) + 1 / conductance
-    paths["nmos coupling cap"] = column(parts["coupling"], Y_PAIRS + 12.0)
+    paths["nmos coupling cap"] = column(parts["coupling"], COUPLING_Y + 11.0)
     paths["varactor coupling cap"] = column(parts["varactor"], Y_VARACTOR + 12.3)
     for k, counts in enumerate(parts["bank"]):
         paths["bank unit %d" % k] = column(counts, Y_BANK + BANK_PITCH * k + 6.1)
@@ -1025,7 +1032,7 @@ def draw():
 
         # coupling MIMs of the NMOS gates and the varactors
         # The cut counts of the TANKP side stand for both, which mirror each other.
-        coupling = column_mim(side, Y_PAIRS + 1.0, 22.0)[2]
+        coupling = column_mim(side, COUPLING_Y, 22.0)[2]
         varactor_cap = column_mim(side, Y_VARACTOR + 1.1, 22.4)[2]
         if side < 0:
             parts["coupling"], parts["varactor"] = coupling, varactor_cap
