@@ -1,4 +1,4 @@
-.. Written by doc/datasheet_tables.py from the phase_noise bench's logs in the signoff run of commit 83acabc.
+.. Written by doc/datasheet_tables.py from the phase_noise bench's logs in the signoff run of commit 2c7dfca.
 
 .. list-table::
    :header-rows: 1
@@ -12,74 +12,74 @@
      - 0 at 0.96
      - 0 at 0.80
    * - carrier (GHz)
-     - 2.647
-     - 2.546
-     - 2.748
+     - 2.644
+     - 2.543
+     - 2.746
    * - K_VCO there (MHz/V)
-     - -164
-     - -176
-     - -156
+     - -162
+     - -173
+     - -155
    * - phase noise at 100 kHz
-     - -79.5
-     - -83.0
-     - -78.6
+     - -81.9
+     - -85.1
+     - -80.9
    * - phase noise at 1 MHz
-     - -110.3
-     - -114.6
-     - -109.1
+     - -111.9
+     - -115.3
+     - -110.6
    * - phase noise at 10 MHz
+     - -137.0
+     - -139.5
      - -136.1
-     - -139.4
-     - -135.1
    * - term: tank and every other source at the tank
-     - -130.4
+     - -130.8
      - -132.1
-     - -129.3
+     - -129.5
    * - term: pair channel noise
-     - -122.3
-     - -124.9
-     - -121.5
-   * - term: pair flicker
-     - -114.5
-     - -120.4
-     - -112.4
-   * - term: tail (VTAIL pin and tail device)
-     - -113.2
-     - -117.7
-     - -112.8
-   * - of which VTAIL pin
+     - -122.5
      - -124.5
-     - -129.6
-     - -123.3
+     - -121.7
+   * - term: pair flicker
+     - -114.4
+     - -119.0
+     - -112.5
+   * - term: tail (VTAIL pin and tail device)
+     - -117.4
+     - -120.8
+     - -117.0
+   * - of which VTAIL pin
+     - -126.6
+     - -130.2
+     - -125.9
    * - of which tail device
-     - -113.5
      - -118.0
-     - -113.2
+     - -121.4
+     - -117.6
    * - term: VGN and NMOS gates
-     - -129.0
-     - -126.5
-     - -131.4
+     - -131.1
+     - -127.7
+     - -134.3
    * - term: varactor gates
-     - -125.7
-     - -126.3
-     - -125.7
+     - -125.9
+     - -126.4
+     - -125.8
    * - term: bank unit nodes
-     - -138.7
-     - -137.6
-     - -137.3
+     - -138.1
+     - -139.2
+     - -137.7
    * - figure of merit (dB)
+     - 172.3
+     - 176.2
      - 170.8
-     - 175.6
-     - 169.4
    * - core and bias power (mW)
-     - 6.24
-     - 5.12
-     - 7.13
+     - 6.36
+     - 5.26
+     - 7.15
    * - rms ISF of TANKP
-     - 0.488
-     - 0.407
-     - 0.476
+     - 0.483
+     - 0.432
+     - 0.473
    * - tank noise current (pA/rtHz)
-     - 7.54
-     - 6.87
-     - 7.96
+     - 7.55
+     - 6.88
+     - 7.97

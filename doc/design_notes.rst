@@ -292,7 +292,9 @@ bench"). The highest band edge at ss_lowv_hot, 2.522 GHz in core_osc, sits
 0.1% above 2.52 GHz, less than at the CI corners. The READY threshold lies
 between 0.900 and 0.925 Vpp at every crossing, against 0.671 to 1.100 Vpp
 with the first cut's I_TH x R_TH. The tuning bench was not run at the
-crossings.
+crossings. These block and clock runs were made before the tail device and
+its mirrors were made 1 um long and were not rerun after it, so the table
+is that of the 0.5 um tail.
 
 These block budgets of the plan are missed, at the crossings as at the CI
 corners, and no row judges them:
@@ -307,6 +309,93 @@ corners, and no row judges them:
 - buffer sleep current: 0.886 uA at ff_passives_high and 0.430 uA at
   ff_lowv_hot against 0.3 uA. The 2 uA sleep row is set at fast (0.897 uA in
   all), and no crossing is hotter or at a higher supply.
+
+Phase noise at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make pn-crossings`` runs the phase_noise bench once at every crossing of
+tt, ss and ff with 1.62 and 1.98 V and -40 and 85 C, ss with high res and cap
+and ff with low, from ``benches/crossings.toml``. The run on commit 08134b4
+took 235.7 CPU-minutes of ngspice time over 300 runs in 62 minutes on the
+machine's 8 cores, which the tuning and phase-noise sweeps shared for the
+first 48 minutes. That is 19.6 CPU-minutes a crossing, against 11.9 a corner
+in the CI run of commit 83acabc, where fewer runs shared the machine.
+Every crossing meets -108 dBc/Hz at 1 MHz, and the worst point is code 0
+a little below its steepest VTUNE at each. ss_lowv_cold is the slow corner
+and ff_highv_hot the fast one. ff_highv_cold is also a row of
+``signoff/satlo_crossing.toml``, which CI runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Phase noise at 1 MHz (dBc/Hz)
+     - Worst point, code 0 at VTUNE (V)
+     - Tail device term
+     - Pair flicker term
+   * - tt_lowv_cold
+     - -112.74
+     - 0.95
+     - -118.1
+     - -116.0
+   * - tt_lowv_hot
+     - -112.62
+     - 0.76
+     - -119.0
+     - -115.6
+   * - tt_highv_cold
+     - -111.23
+     - 1.00
+     - -117.3
+     - -113.4
+   * - tt_highv_hot
+     - -111.73
+     - 0.82
+     - -119.1
+     - -113.6
+   * - ss_lowv_cold
+     - -115.32
+     - 0.96
+     - -121.4
+     - -119.0
+   * - ss_lowv_hot
+     - -114.17
+     - 0.78
+     - -120.8
+     - -117.5
+   * - ss_highv_cold
+     - -113.68
+     - 1.02
+     - -119.7
+     - -116.1
+   * - ss_highv_hot
+     - -113.42
+     - 0.84
+     - -120.8
+     - -115.6
+   * - ff_lowv_cold
+     - -110.62
+     - 0.93
+     - -115.7
+     - -113.6
+   * - ff_lowv_hot
+     - -111.55
+     - 0.74
+     - -117.4
+     - -114.5
+   * - ff_highv_cold
+     - -109.12
+     - 0.99
+     - -115.3
+     - -111.0
+   * - ff_highv_hot
+     - -110.61
+     - 0.80
+     - -117.6
+     - -112.5
+
+The pair's flicker now leads at every crossing, 2.1 to 5.5 dB above the
+tail device's own term.
 
 Sweeps
 ------
@@ -336,11 +425,21 @@ failed code. Its worst point at every corner is code 0 at VTUNE 0.8 V:
 of the phase_noise bench's worst points in the CI run of commit 83acabc
 (-110.3, -114.6 and -109.1). Its tables are ``doc/sweep_tables_pn.rst``.
 
+Both sweeps above ran on the 0.5 um tail. After the tail and its mirrors
+were made 1 um long, the tuning sweep ran again at tt on commit 08134b4,
+beside ``make pn-crossings`` and a phase-noise sweep that was stopped
+unfinished to free the machine for CI, so neither sweep has run whole on the
+present cells. At tt every frequency of the table is 0.00 to 0.15% lower and
+the largest K_VCO of each code 1.5 to 2.3% smaller, with the same 3:1
+windows. The slow and fast corners of the tuning sweep and the whole
+phase-noise sweep were not rerun, and the datasheet says so beside their
+tables.
+
 Drawn core
 ----------
 
 ``layout/satlo_core.py`` draws the core as plain layer boxes with klayout.db and
-writes ``build/layout/satlo_core.gds``, 115.2 x 204.2 um (23,540 um2). The centre
+writes ``build/layout/satlo_core.gds``, 115.2 x 213.2 um (24,577 um2). The centre
 column holds, from the bottom, the tail, the NMOS and PMOS pairs, the varactors,
 the fixed MIMs, the three bit drivers and the seven bank rows. Each tank node
 has a column of the MIMs whose top plate it is (the NMOS coupling cap, the
@@ -351,7 +450,9 @@ columns and the centre, and a ptap ring on VSS surrounds the core.
 
 The NMOS pair is one row ABBA ABBA ABBA and the PMOS pair two rows, ABBA over
 BAAB, each with dummies at the row ends. The tail lies on the axis under the
-pairs. The varactors, the coupling caps, the bank units and the unit resistors
+pairs, one row of 15 two-finger units with fingers 14 um wide and 1 um long,
+between dummies and with a ptap strip at each end, because its top corners
+lie 15 um from the tap below it (Magic's LU.2). The varactors, the coupling caps, the bank units and the unit resistors
 mirror about the axis. The two fixed MIMs stand side by side, each plate
 tab crossing the axis to the other trunk, so the pair is symmetric by a half
 turn. The bank rows run XU2A, XU1A, XU2B, XU0, XU2C, XU1B, XU2D from the bottom,
@@ -365,7 +466,7 @@ The script prints the resistance of each tank path of one side from its own
 widths, lengths and cut counts, with the kit's sheet and cut resistances from
 Magic's technology file (met1 and met2 0.125, met3 and met4 0.047, met5
 0.029 Ohm per square; via1 4.5, via2 and via3 3.41, via4 0.38 and the MIM
-contact 4.5 Ohm per cut). A path runs from the coil pin on the trunk, 98 um up,
+contact 4.5 Ohm per cut). A path runs from the coil pin on the trunk, 107 um up,
 to the tank-side terminal of its device. The figures below are those that
 ``make layout`` printed in the CI run named in the README.
 
@@ -383,7 +484,7 @@ to the tank-side terminal of its device. The figures below are those that
    * - varactor coupling cap, top plate
      - 0.056
    * - bank units 0 to 6, top plates
-     - 0.057 to 0.135
+     - 0.062 to 0.135
    * - fixed caps, top plate
      - 0.065
    * - fixed caps, crossed bottom plate
@@ -634,10 +735,12 @@ at least 15 dB under the -108 dBc/Hz limit at every corner. The two terms
 that hold the total back are core terms: the tail device's own flicker, which
 reaches the frequency through pushing at 18 to 31 MHz/mA there, and the pair's
 flicker, upconverted through the mean of the effective ISF. Together they
-leave 1.2 dB of margin at fast and put the -115 dBc/Hz stretch at tt out of
-reach, at -110.3 dBc/Hz. A tail device of larger gate area and a smaller
-mean effective ISF (a more symmetric waveform) are the ways to lower them,
-and both change the drawn core.
+put the -115 dBc/Hz stretch at tt out of reach. The tail device has since
+been made 1 um long (design failures, "Phase noise over the limit at the
+cold end of the fast devices"), which takes its term down by about 4.7 dB,
+and the pair's flicker now leads at every corner. A smaller mean effective
+ISF (a more symmetric waveform) is the way to lower it, and it changes the
+drawn core.
 
 The frequency model agrees with the oscillating macro within 0.090% at tt,
 0.079% at slow and 0.129% at fast over the 16 points (model_freq, same run),
@@ -646,21 +749,31 @@ the model always high by 0.05 to 0.13%.
 CI time
 -------
 
-The table below comes from the clean-clone ``.ci/run`` of commit 83acabc on an
+The table below comes from the clean-clone ``.ci/run`` of commit 2c7dfca on an
 8-core machine with an empty HOME, written by ``python3 doc/cpu_table.py`` from
 that run's ``build/signoff/satlo`` folder. For a deck bench the table gives
 each single-threaded ngspice run's time from its deck being written to its
 log's last write, which is its CPU time only while no more runs than cores
 share the machine. For the model's benches, marked (model), it adds up the CPU
 time that the model kept for each of its ngspice runs. The shell's own count
-for the whole run was 165.0 CPU-minutes of user time and 1.6 of system time
-in 1523 s, against the 180 CPU-minute budget and the 120-minute limit; the
-model's benches and the planted faults' reruns took 53.3. The same run's
-``signoff/satlo_crossing.toml`` took 8.9 minutes over its 20 READY threshold
-runs (longest 40 s) and ``signoff/satlo_core.toml`` 1.5 minutes over its 3
-core runs (longest 29 s), by the same script on their folders. The longest
-single ngspice run is a band_change corner at 500 s, against the 15-minute
-limit.
+for the whole run was 294.5 CPU-minutes of user time and 2.1 of system time in
+2854 s, against the 180 CPU-minute budget, and the longest single ngspice run
+was a band_change corner at 890 s, against the 15-minute limit. Both miss or
+nearly miss their bounds, and the budget row stands in ``signoff/pending``.
+The same run's ``signoff/satlo_crossing.toml`` took 37.7 minutes over its 20
+READY threshold runs and its phase-noise bench at ff_highv_cold (20.9 of
+them, longest ngspice run 187 s), and ``signoff/satlo_core.toml`` 1.5 minutes
+over its 3 core runs, by the same script on their folders.
+
+The figures vary from run to run on this machine far more than the circuit
+explains. The clean-clone run of commit 08134b4, an hour earlier, whose
+``signoff/satlo.toml`` is the same, took 185.3 CPU-minutes of user time in
+1644 s for that configuration and its faults, and stopped there. The clock
+bench at tt run alone, one run at a time, gave 39 s on the cells of commit
+249a487 and 104 s on those of 08134b4 for its first run, and 80 s against
+56 s for its second, while the same two decks run side by side outside
+signoff took 42 and 50 s over the same 8424 time points and nearly the same
+iterations. The CI run of commit 83acabc took 165.0 CPU-minutes in all.
 
 .. list-table::
    :header-rows: 1
@@ -671,84 +784,84 @@ limit.
      - All runs (min)
    * - faults/nmos_coupling_same_side/run/spec/startup
      - 3
-     - 1
-     - 0.0
+     - 2
+     - 0.1
    * - faults/tail_reference_three_units/run/spec/startup
      - 3
      - 1
-     - 0.0
+     - 0.1
    * - faults/vgn_filter_cap_left_out/run/spec/phase_noise_gates (model)
      - 6
-     - 27
-     - 1.4
+     - 44
+     - 2.1
    * - spec/band_change
      - 2
-     - 500
-     - 16.2
+     - 890
+     - 28.5
    * - spec/buffer_loop
      - 3
-     - 0
+     - 1
      - 0.0
    * - spec/clock
      - 5
-     - 35
-     - 2.8
+     - 51
+     - 3.6
    * - spec/model_freq (model)
      - 144
-     - 12
-     - 14.9
+     - 29
+     - 35.1
    * - spec/phase_noise (model)
      - 75
-     - 114
-     - 35.7
+     - 233
+     - 55.9
    * - spec/phase_noise_gates (model)
      - 6
-     - 27
-     - 1.4
+     - 59
+     - 3.0
    * - spec/ready_threshold
      - 30
-     - 40
-     - 16.8
+     - 70
+     - 29.6
    * - spec/sleep
      - 1
-     - 1
+     - 2
      - 0.0
    * - spec/startup
      - 3
-     - 1
-     - 0.0
+     - 2
+     - 0.1
    * - spec/supply_ramp
      - 2
-     - 269
-     - 8.1
+     - 515
+     - 16.1
    * - spec/tuning
      - 3
-     - 397
-     - 19.4
+     - 535
+     - 24.8
    * - spec/wake
      - 30
-     - 52
-     - 22.7
+     - 103
+     - 33.2
    * - spec/wake_alt
      - 3
-     - 56
-     - 2.5
+     - 93
+     - 3.8
    * - spec/wake_pulse
      - 3
-     - 184
-     - 8.1
+     - 283
+     - 13.5
    * - spec/wake_rails
      - 5
-     - 56
-     - 4.3
+     - 99
+     - 7.4
    * - model benches
      - 231
      -
-     - 53.3
+     - 96.1
    * - total
      - 327
      -
-     - 154.3
+     - 257.0
 
 Design failures
 ---------------
@@ -816,6 +929,35 @@ Low-threshold varactor tried
    spreads the large-signal step over about 0.6 to 1.5 V. ``signoff sim
    signoff/satlo.toml tuning`` on commit b9778fd gives 2.580 GHz highest at slow,
    2.336 GHz lowest at fast and at least 53.8% overlap, with no rising step.
+
+Phase noise over the limit at the cold end of the fast devices
+   No configuration ran the model at ff, 1.98 V, -40 C, where the phase_noise
+   bench on the extracted core of commit 249a487 gives -107.4 dBc/Hz at
+   1 MHz, code 0 at VTUNE 0.99 V, with the tail device's own term at
+   -110.6 dBc/Hz against -113.2 at fast (scratch ``signoff sim`` with that
+   crossing as a corner). A rerun of it on a loaded machine reproduced the
+   worst point and its modulation terms (-110.0 dBc/Hz) and then ran past
+   signoff's 30 minutes in its impulse part. At -40 C the tail carries its
+   3 mA with more transconductance, so its flicker current rises, and the
+   frequency's sensitivity to the tail (VTAIL slope -1223 MHz/V against -819
+   at fast) rises with it. A scratch ``.noise`` run of one nfet_01v8 at
+   3 mA, ff and -40 C gives 124 pA/rtHz at 1 MHz at 300/0.5 um, 73 pA/rtHz at
+   420/1 and 400/1 um and 55 pA/rtHz at 630/1.5 um, so the length sets the
+   flicker and the width hardly does. The tail is now 420/1 um, 30 units of
+   14 um, and every mirror on g0 is 1 um long at its old current density
+   (the reference, the wake branch's copy and diode, the copies for the
+   detector and comparator, the replica's sink, the boost's sense and sink),
+   so that each keeps its ratio to the reference over the corners. The
+   followers keep 0.5 um. The reference V_GS, and with it VTAIL, rises by
+   -0.2 to 10.5 mV over the corners (scratch ``.op`` of the two diodes at
+   100 uA). The first attempt
+   met the limit: -109.1 dBc/Hz at ff, 1.98 V, -40 C with the tail device's
+   term at -115.3, and every crossing meets it ("Phase noise at the
+   crossings" above). The device-voltage margins at fast move by less than a
+   tenth of each listed figure (scratch ``signoff sim`` of the wake benches at
+   fast on commit 08134b4): -12.4 to -13.6 mV (wake), -29.3 to -30.7 mV
+   (wake_alt), -234.6 to -233.6 mV and -9.6 to -9.2 mV (wake_rails at VTUNE
+   1.98 and 1.65 V). The 14 um fingers raise the core by 9 um.
 
 Bank
 ~~~~
@@ -1218,6 +1360,18 @@ Impulse runs stalled
    run that stalls is run again with its source corners moved by 1.3 ps, then
    2.9 ps. The impulse and staircase measurements read the times that the run
    that finished used.
+
+Noise runs off the awake point at ff, 1.62 V, -40 C
+   The model's ``.noise`` runs solved their operating point from a
+   ``.nodeset`` guess alone, and at ff, 1.62 V, -40 C ngspice settled on the
+   mid-rail DC point of PD_INT and its timer ramps (PD_INT at 0.770 V,
+   SETTLE at VDD), so the bench stopped and that crossing had no figure. The
+   noise decks now hold PD_INT at VSS and both ramps at VDD with DC sources,
+   as ``benches/awake.spice`` holds them through a transient's operating
+   point, and the bench accepts the point only where each of those sources
+   carries under 1 uA. There they carry 1.6 pA, and the bench gives
+   -109.0 dBc/Hz on the cells of commit 249a487 (scratch ``signoff sim``).
+   The tank deck, which had no awake check, has the same hold and check.
 
 Frequency drift check of model_freq tripped
    With the VGN filter in place and the model's runs starting with the boost

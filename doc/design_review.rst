@@ -418,3 +418,8 @@ Review of the changed plan
        threshold of findings 17 and 23, the same benches give 0.006 to
        0.061% (wake_alt) and 0.014 to 0.118% (wake_pulse) over tt, slow and
        fast, and the wake bench 0.020 to 0.127% at code 0.
+   * - 25
+     - Phase noise at ff, 1.98 V, -40 C reached -107.4 dBc/Hz, a crossing no run covered.
+     - major
+     - Tail and every g0 mirror 1 um long.
+     - Row phase_noise_highv_cold: -109.1 dBc/Hz (CI run of 2c7dfca). ``make pn-crossings``: every crossing meets -108.
