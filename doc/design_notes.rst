@@ -1093,6 +1093,16 @@ VGN noise over the phase-noise limit
    put about 2.7 pF on g0, which only IREF charges, and BIAS_OK came 10 to
    14 ns later, for 0.2 to 0.7 nV less.
 
+VGN filter fault no longer caught
+   In the CI run of commit 08134b4 the planted fault vgn_filter_cap_left_out,
+   which leaves the VGN filter cap out, moved pn_vgn_term from -136.7 to
+   -139.3 dBc/Hz to -125.4 to -126.1 dBc/Hz over tt, slow and fast, short of
+   the row's -123 limit, where the 0.5 um mirrors had reached -121.1 at fast.
+   The replica's sense and sink devices are 1 um long since the tail mirror
+   was lengthened, and with the filter out VGN carries less of their flicker.
+   The design is not made noisier to catch it, so the fault stays in and is
+   listed in ``signoff/pending`` as a miss.
+
 VGN filter against the wake
    At fast VGN is parked about 0.45 V above its awake level, and a 10 pF
    filter can't move that through its resistor within the wake. The boost
@@ -1528,6 +1538,13 @@ Tank paths over the allowance
    and the met5 gap steps across the axis at the fixed caps so that each
    crossed plate lands on a 5.2 um island with three via4 columns. The largest
    path is now 0.222 Ohm.
+
+Tail too far from its substrate tap
+   The first drawing of the 1 um tail, one row of 14 um fingers over the tap
+   below it, failed Magic's LU.2 twice, at the row's top corners
+   (x = +-20.865 um), about 15 um from that tap. A ptap strip now stands at
+   each end of the row, joined to the VSS bus below, and
+   ``signoff run signoff/satlo_core.toml`` gives zero DRC errors.
 
 Start-up fault no longer reached the benches
    The planted fault nmos_coupling_same_side changes ``cells/satlo_core.spice``.
