@@ -749,31 +749,33 @@ the model always high by 0.05 to 0.13%.
 CI time
 -------
 
-The table below comes from the clean-clone ``.ci/run`` of commit 2c7dfca on an
+The table below comes from the clean-clone ``.ci/run`` of commit 88b05b3 on an
 8-core machine with an empty HOME, written by ``python3 doc/cpu_table.py`` from
 that run's ``build/signoff/satlo`` folder. For a deck bench the table gives
 each single-threaded ngspice run's time from its deck being written to its
 log's last write, which is its CPU time only while no more runs than cores
 share the machine. For the model's benches, marked (model), it adds up the CPU
 time that the model kept for each of its ngspice runs. The shell's own count
-for the whole run was 294.5 CPU-minutes of user time and 2.1 of system time in
-2854 s, against the 180 CPU-minute budget, and the longest single ngspice run
-was a band_change corner at 890 s, against the 15-minute limit. Both miss or
-nearly miss their bounds, and the budget row stands in ``signoff/pending``.
-The same run's ``signoff/satlo_crossing.toml`` took 37.7 minutes over its 20
-READY threshold runs and its phase-noise bench at ff_highv_cold (20.9 of
-them, longest ngspice run 187 s), and ``signoff/satlo_core.toml`` 1.5 minutes
-over its 3 core runs, by the same script on their folders.
+for the whole run was 290.0 CPU-minutes of user time and 1.9 of system time in
+2730 s (exit status 0), against the 180 CPU-minute budget, so the budget is
+missed, and the longest single ngspice run was a band_change corner at 671 s,
+against the 15-minute limit. The budget row stands in ``signoff/pending``. The
+same run's ``signoff/satlo_crossing.toml`` took 30.3 minutes over its 20 READY
+threshold runs and its phase-noise bench at ff_highv_cold (15.8 of them,
+longest ngspice run 134 s), and ``signoff/satlo_core.toml`` 1.4 minutes over
+its 3 core runs, by the same script on their folders.
 
 The figures vary from run to run on this machine far more than the circuit
-explains. The clean-clone run of commit 08134b4, an hour earlier, whose
-``signoff/satlo.toml`` is the same, took 185.3 CPU-minutes of user time in
-1644 s for that configuration and its faults, and stopped there. The clock
-bench at tt run alone, one run at a time, gave 39 s on the cells of commit
-249a487 and 104 s on those of 08134b4 for its first run, and 80 s against
-56 s for its second, while the same two decks run side by side outside
-signoff took 42 and 50 s over the same 8424 time points and nearly the same
-iterations. The CI run of commit 83acabc took 165.0 CPU-minutes in all.
+explains. The clean-clone run of commit 2c7dfca, with the same configurations,
+took 294.5 CPU-minutes in 2854 s with band_change at 890 s, and that of commit
+08134b4, whose ``signoff/satlo.toml`` is the same, took 185.3 CPU-minutes of
+user time in 1644 s for that configuration and its faults, and stopped
+there. The clock bench at tt run alone, one run at a time, gave 39 s on the
+cells of commit 249a487 and 104 s on those of 08134b4 for its first run, and
+80 s against 56 s for its second, while the same two decks run side by side
+outside signoff took 42 and 50 s over the same 8424 time points and nearly
+the same iterations. The CI run of commit 83acabc took 165.0 CPU-minutes in
+all. Which part of the rise the 1 um tail causes was not run down.
 
 .. list-table::
    :header-rows: 1
@@ -792,76 +794,76 @@ iterations. The CI run of commit 83acabc took 165.0 CPU-minutes in all.
      - 0.1
    * - faults/vgn_filter_cap_left_out/run/spec/phase_noise_gates (model)
      - 6
-     - 44
-     - 2.1
+     - 36
+     - 1.8
    * - spec/band_change
      - 2
-     - 890
-     - 28.5
+     - 671
+     - 21.9
    * - spec/buffer_loop
      - 3
-     - 1
+     - 0
      - 0.0
    * - spec/clock
      - 5
-     - 51
-     - 3.6
+     - 65
+     - 5.0
    * - spec/model_freq (model)
      - 144
-     - 29
-     - 35.1
+     - 25
+     - 23.7
    * - spec/phase_noise (model)
      - 75
-     - 233
-     - 55.9
+     - 270
+     - 68.1
    * - spec/phase_noise_gates (model)
      - 6
-     - 59
-     - 3.0
+     - 54
+     - 2.1
    * - spec/ready_threshold
      - 30
-     - 70
-     - 29.6
+     - 65
+     - 24.8
    * - spec/sleep
      - 1
      - 2
      - 0.0
    * - spec/startup
      - 3
-     - 2
+     - 1
      - 0.1
    * - spec/supply_ramp
      - 2
-     - 515
-     - 16.1
+     - 393
+     - 12.0
    * - spec/tuning
      - 3
-     - 535
-     - 24.8
+     - 770
+     - 36.7
    * - spec/wake
      - 30
-     - 103
-     - 33.2
+     - 106
+     - 42.5
    * - spec/wake_alt
      - 3
-     - 93
-     - 3.8
+     - 69
+     - 3.1
    * - spec/wake_pulse
      - 3
-     - 283
-     - 13.5
+     - 276
+     - 11.4
    * - spec/wake_rails
      - 5
-     - 99
-     - 7.4
+     - 96
+     - 5.9
    * - model benches
      - 231
      -
-     - 96.1
+     - 95.7
    * - total
      - 327
      -
-     - 257.0
+     - 259.2
 
 Design failures
 ---------------
