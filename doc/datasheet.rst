@@ -219,7 +219,15 @@ the devices' capacitance. The clock bench at tt with VDD at 1.71, 1.8 and
 1.89 V (``signoff sim benches/sweeps.toml clock --corner tt --at
 vdd=1.71,1.8,1.89`` on commit 08134b4) gives 54.4 MHz/V at code 0 with VTUNE
 0.1 V (2.6595 to 2.6693 GHz) and 32.1 MHz/V at code 7 with VTUNE 1.5 V
-(2.2254 to 2.2312 GHz), from the two ends.
+(2.2254 to 2.2312 GHz), from the two ends. These figures are read over the
+20 cycles from 30 to 42 ns into a start from an operating point at which the
+wake branch drives VTAIL and the boost holds VGN, so VTAIL and VGN still settle
+through their filters while they are read (VGN over about 4 us). They are not
+the steady-state pushing. A run with VTAIL and VGN held at the bias's DC
+operating point at each supply, made outside the project's benches, gave more
+pushing at code 0 and less at code 7. No bench of the project gives the
+steady-state figure, so a supply-ripple or supply-rejection budget should not
+be taken from these figures.
 
 Power
 -----

@@ -423,3 +423,8 @@ Review of the changed plan
      - major
      - Tail and every g0 mirror 1 um long.
      - Row phase_noise_highv_cold: -109.1 dBc/Hz (CI run of 2c7dfca). ``make pn-crossings``: every crossing meets -108.
+   * - 26
+     - The datasheet gave supply pushing read 30 to 42 ns into a start as if settled.
+     - minor
+     - The datasheet says when it is read.
+     - Clock bench at 1.71 to 1.89 V, commit 08134b4.
