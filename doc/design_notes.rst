@@ -749,25 +749,26 @@ the model always high by 0.05 to 0.13%.
 CI time
 -------
 
-The table below comes from the clean-clone ``.ci/run`` of commit 88b05b3 on an
+The table below comes from the clean-clone ``.ci/run`` of commit e8caae7 on an
 8-core machine with an empty HOME, written by ``python3 doc/cpu_table.py`` from
 that run's ``build/signoff/satlo`` folder. For a deck bench the table gives
 each single-threaded ngspice run's time from its deck being written to its
 log's last write, which is its CPU time only while no more runs than cores
 share the machine. For the model's benches, marked (model), it adds up the CPU
 time that the model kept for each of its ngspice runs. The shell's own count
-for the whole run was 290.0 CPU-minutes of user time and 1.9 of system time in
-2730 s (exit status 0), against the 180 CPU-minute budget, so the budget is
-missed, and the longest single ngspice run was a band_change corner at 671 s,
+for the whole run was 255.7 CPU-minutes of user time and 2.7 of system time in
+2549 s (exit status 0), against the 180 CPU-minute budget, so the budget is
+missed, and the longest single ngspice run was a band_change corner at 757 s,
 against the 15-minute limit. The budget row stands in ``signoff/pending``. The
-same run's ``signoff/satlo_crossing.toml`` took 30.3 minutes over its 20 READY
-threshold runs and its phase-noise bench at ff_highv_cold (15.8 of them,
-longest ngspice run 134 s), and ``signoff/satlo_core.toml`` 1.4 minutes over
+same run's ``signoff/satlo_crossing.toml`` took 33.7 minutes over its 20 READY
+threshold runs and its phase-noise bench at ff_highv_cold (18.3 of them,
+longest ngspice run 161 s), and ``signoff/satlo_core.toml`` 1.5 minutes over
 its 3 core runs, by the same script on their folders.
 
 The figures vary from run to run on this machine far more than the circuit
-explains. The clean-clone run of commit 2c7dfca, with the same configurations,
-took 294.5 CPU-minutes in 2854 s with band_change at 890 s, and that of commit
+explains. The clean-clone runs of commits 88b05b3 and 2c7dfca, with the same
+configurations, took 290.0 CPU-minutes in 2730 s with band_change at 671 s and
+294.5 CPU-minutes in 2854 s with band_change at 890 s, and that of commit
 08134b4, whose ``signoff/satlo.toml`` is the same, took 185.3 CPU-minutes of
 user time in 1644 s for that configuration and its faults, and stopped
 there. The clock bench at tt run alone, one run at a time, gave 39 s on the
@@ -790,43 +791,43 @@ all. Which part of the rise the 1 um tail causes was not run down.
      - 0.1
    * - faults/tail_reference_three_units/run/spec/startup
      - 3
-     - 1
+     - 2
      - 0.1
    * - faults/vgn_filter_cap_left_out/run/spec/phase_noise_gates (model)
      - 6
-     - 36
-     - 1.8
+     - 41
+     - 2.1
    * - spec/band_change
      - 2
-     - 671
-     - 21.9
+     - 757
+     - 24.5
    * - spec/buffer_loop
      - 3
-     - 0
+     - 1
      - 0.0
    * - spec/clock
      - 5
-     - 65
-     - 5.0
+     - 55
+     - 3.9
    * - spec/model_freq (model)
      - 144
-     - 25
-     - 23.7
+     - 19
+     - 21.5
    * - spec/phase_noise (model)
      - 75
-     - 270
-     - 68.1
+     - 178
+     - 49.2
    * - spec/phase_noise_gates (model)
      - 6
-     - 54
-     - 2.1
+     - 41
+     - 1.9
    * - spec/ready_threshold
      - 30
-     - 65
-     - 24.8
+     - 61
+     - 25.2
    * - spec/sleep
      - 1
-     - 2
+     - 1
      - 0.0
    * - spec/startup
      - 3
@@ -834,36 +835,36 @@ all. Which part of the rise the 1 um tail causes was not run down.
      - 0.1
    * - spec/supply_ramp
      - 2
-     - 393
-     - 12.0
+     - 423
+     - 12.8
    * - spec/tuning
      - 3
-     - 770
-     - 36.7
+     - 561
+     - 27.5
    * - spec/wake
      - 30
-     - 106
-     - 42.5
+     - 86
+     - 32.9
    * - spec/wake_alt
      - 3
-     - 69
-     - 3.1
+     - 77
+     - 3.4
    * - spec/wake_pulse
      - 3
-     - 276
-     - 11.4
+     - 239
+     - 11.3
    * - spec/wake_rails
      - 5
-     - 96
-     - 5.9
+     - 83
+     - 6.2
    * - model benches
      - 231
      -
-     - 95.7
+     - 74.6
    * - total
      - 327
      -
-     - 259.2
+     - 222.6
 
 Design failures
 ---------------
