@@ -427,4 +427,4 @@ Review of the changed plan
      - The datasheet gave supply pushing read 30 to 42 ns into a start as if settled.
      - minor
      - The datasheet says when it is read.
-     - Clock bench at 1.71 to 1.89 V, commit 08134b4.
+     - Clock bench at 1.71 to 1.89 V, commit 08134b4: 54.4 and 32.1 MHz/V.
